@@ -1,0 +1,153 @@
+* Rakwa loop gain of each op-amp in place, by Tian's method
+.include design/core.sp
+
+* Each loop is broken at its op-amp output by a probe pair: vprobe_* (series,
+* positive side on the network) and iprobe_* (into the op-amp side). With the
+* voltage run, Tv = -v(x)/v(y). With the current run, Ti = (1 - i)/i, i being
+* the probe current from the op-amp side to the network. The loop gain is
+* T = (Tv Ti - 1)/(Tv + Ti + 2).
+
+* SUPPLY, BIAS AND INPUTS
+vdd vdd 0 dc {vdd}
+ibias vdd ibias dc 5u
+ribias vdd ibias 20meg
+cibias ibias 0 0.2p
+vcm vcm_src 0 dc 0.35
+rvcm vcm_src vcm 100
+vsi si 0 dc 0.35
+rsi si in_i 1k
+vsq sq 0 dc 0.35
+rsq sq in_q 1k
+
+* TRIM AT THE TYPICAL CODE 13
+vtrim0 trim0 0 dc {vdd}
+vtrim1 trim1 0 dc 0
+vtrim2 trim2 0 dc {vdd}
+vtrim3 trim3 0 dc {vdd}
+vtrim4 trim4 0 dc 0
+
+* THE CIRCUIT, AS IN THE TOP LEVEL
+xbias ibias bias_ap bias_buf bias_sum vdd 0 bias_tree
+xcore in_i ap_inn ap_amp buf_inn buf_amp vcm trim0 trim1 trim2 trim3 trim4 bias_ap bias_buf vdd 0 core
+xfb in_i in_q ap_inn ap_out buf_inn buf_out 0 feedback
+cw_bias_ap bias_ap 0 5f
+cw_bias_buf bias_buf 0 5f
+cw_bias_sum bias_sum 0 10f
+cw_vcm vcm 0 10f
+
+* PROBES AT THE ALL-PASS AND BUFFER OUTPUTS
+vprobe_ap ap_out ap_amp dc 0 ac 0
+iprobe_ap 0 ap_amp dc 0 ac 0
+vprobe_buf buf_out buf_amp dc 0 ac 0
+iprobe_buf 0 buf_amp dc 0 ac 0
+
+* SUMMER, OPENED AT ITS AMPLIFIER OUTPUT
+* Device for device the summer subcircuit, whose amplifier output is internal.
+* The test suite compares these lines with the summer block.
+xsum_amp vcm sum_inn sum_amp bias_sum vdd 0 opamp
+vprobe_sum out sum_amp dc 0 ac 0
+iprobe_sum 0 sum_amp dc 0 ac 0
+xrp1 ap_out rp1 0 rppd w=1u l=38.65u b=0
+xrp2 rp1 rp2 0 rppd w=1u l=38.65u b=0
+xrp3 rp2 rp3 0 rppd w=1u l=38.65u b=0
+xrp4 rp3 rp4 0 rppd w=1u l=38.65u b=0
+xrp5 rp4 rp5 0 rppd w=1u l=38.65u b=0
+xrp6 rp5 rp6 0 rppd w=1u l=38.65u b=0
+xrp7 rp6 rp7 0 rppd w=1u l=38.65u b=0
+xrp8 rp7 rp8 0 rppd w=1u l=38.65u b=0
+xrp9 rp8 rp9 0 rppd w=1u l=38.65u b=0
+xrp10 rp9 sum_inn 0 rppd w=1u l=38.65u b=0
+xrq1 buf_out rq1 0 rppd w=1u l=38.65u b=0
+xrq2 rq1 rq2 0 rppd w=1u l=38.65u b=0
+xrq3 rq2 rq3 0 rppd w=1u l=38.65u b=0
+xrq4 rq3 rq4 0 rppd w=1u l=38.65u b=0
+xrq5 rq4 rq5 0 rppd w=1u l=38.65u b=0
+xrq6 rq5 rq6 0 rppd w=1u l=38.65u b=0
+xrq7 rq6 rq7 0 rppd w=1u l=38.65u b=0
+xrq8 rq7 rq8 0 rppd w=1u l=38.65u b=0
+xrq9 rq8 rq9 0 rppd w=1u l=38.65u b=0
+xrq10 rq9 sum_inn 0 rppd w=1u l=38.65u b=0
+xrs1 sum_inn rs1 0 rppd w=1u l=38.65u b=0
+xrs2 rs1 rs2 0 rppd w=1u l=38.65u b=0
+xrs3 rs2 rs3 0 rppd w=1u l=38.65u b=0
+xrs4 rs3 rs4 0 rppd w=1u l=38.65u b=0
+xrs5 rs4 rs5 0 rppd w=1u l=38.65u b=0
+xrs6 rs5 rs6 0 rppd w=1u l=38.65u b=0
+xrs7 rs6 rs7 0 rppd w=1u l=38.65u b=0
+xrs8 rs7 rs8 0 rppd w=1u l=38.65u b=0
+xrs9 rs8 rs9 0 rppd w=1u l=38.65u b=0
+xrs10 rs9 out 0 rppd w=1u l=38.65u b=0
+xcl out sum_inn cap_cmim w=14u l=14u
+cw_sum_inn sum_inn 0 3f
+cw_out out 0 10f
+
+* NEXT STAGE
+cload out 0 2p
+rload out vcm 100k
+
+.control
+op
+if ( abs(v(out) - 0.35) > 0.1 )
+  echo "error: the output sits at $&v(out) V, far from the common mode"
+  quit 1
+end
+
+* ALL-PASS LOOP
+alter vprobe_ap ac = 1
+ac dec 40 100k 1g
+alter vprobe_ap ac = 0
+alter iprobe_ap ac = 1
+ac dec 40 100k 1g
+alter iprobe_ap ac = 0
+let tv = -ac1.v(ap_amp)/ac1.v(ap_out)
+let ip = -i(vprobe_ap)
+let ti = (1 - ip)/ip
+let gain_db = db((tv*ti - 1)/(tv + ti + 2))
+let gain_deg = 180/pi*cph((tv*ti - 1)/(tv + ti + 2))
+meas ac crossover_ap when gain_db=0 fall=1
+meas ac lag_ap find gain_deg at=crossover_ap
+let pm_allpass_deg = 180 + lag_ap
+echo "pm_allpass_deg = $&pm_allpass_deg"
+let crossover_allpass_mhz = crossover_ap/1e6
+echo "crossover_allpass_mhz = $&crossover_allpass_mhz"
+
+* BUFFER LOOP
+alter vprobe_buf ac = 1
+ac dec 40 100k 1g
+alter vprobe_buf ac = 0
+alter iprobe_buf ac = 1
+ac dec 40 100k 1g
+alter iprobe_buf ac = 0
+let tv = -ac3.v(buf_amp)/ac3.v(buf_out)
+let ip = -i(vprobe_buf)
+let ti = (1 - ip)/ip
+let gain_db = db((tv*ti - 1)/(tv + ti + 2))
+let gain_deg = 180/pi*cph((tv*ti - 1)/(tv + ti + 2))
+meas ac crossover_buf when gain_db=0 fall=1
+meas ac lag_buf find gain_deg at=crossover_buf
+let pm_buffer_deg = 180 + lag_buf
+echo "pm_buffer_deg = $&pm_buffer_deg"
+let crossover_buffer_mhz = crossover_buf/1e6
+echo "crossover_buffer_mhz = $&crossover_buffer_mhz"
+
+* SUMMER LOOP
+alter vprobe_sum ac = 1
+ac dec 40 100k 1g
+alter vprobe_sum ac = 0
+alter iprobe_sum ac = 1
+ac dec 40 100k 1g
+alter iprobe_sum ac = 0
+let tv = -ac5.v(sum_amp)/ac5.v(out)
+let ip = -i(vprobe_sum)
+let ti = (1 - ip)/ip
+let gain_db = db((tv*ti - 1)/(tv + ti + 2))
+let gain_deg = 180/pi*cph((tv*ti - 1)/(tv + ti + 2))
+meas ac crossover_sum when gain_db=0 fall=1
+meas ac lag_sum find gain_deg at=crossover_sum
+let pm_summer_deg = 180 + lag_sum
+echo "pm_summer_deg = $&pm_summer_deg"
+let crossover_summer_mhz = crossover_sum/1e6
+echo "crossover_summer_mhz = $&crossover_summer_mhz"
+
+.endc
+.end

@@ -1,0 +1,116 @@
+* All-pass feedback pair and buffer network, rppd 1 um wide with MIM compensation
+.subckt feedback in_i in_q ap_inn ap_out buf_inn buf_out vss
+
+* ALL-PASS INPUT RESISTOR RA, 10 x 10 kohm
+* 1 um rppd keeps the end capacitance at ap_inn near 0.1 pF, 38.65 um gives 10.0 kohm
+xra1 in_i ra1 vss rppd w=1u l=38.65u b=0
+xra2 ra1 ra2 vss rppd w=1u l=38.65u b=0
+xra3 ra2 ra3 vss rppd w=1u l=38.65u b=0
+xra4 ra3 ra4 vss rppd w=1u l=38.65u b=0
+xra5 ra4 ra5 vss rppd w=1u l=38.65u b=0
+xra6 ra5 ra6 vss rppd w=1u l=38.65u b=0
+xra7 ra6 ra7 vss rppd w=1u l=38.65u b=0
+xra8 ra7 ra8 vss rppd w=1u l=38.65u b=0
+xra9 ra8 ra9 vss rppd w=1u l=38.65u b=0
+xra10 ra9 ap_inn vss rppd w=1u l=38.65u b=0
+
+* ALL-PASS FEEDBACK RESISTOR RB, 10 x 10 kohm
+xrb1 ap_inn rb1 vss rppd w=1u l=38.65u b=0
+xrb2 rb1 rb2 vss rppd w=1u l=38.65u b=0
+xrb3 rb2 rb3 vss rppd w=1u l=38.65u b=0
+xrb4 rb3 rb4 vss rppd w=1u l=38.65u b=0
+xrb5 rb4 rb5 vss rppd w=1u l=38.65u b=0
+xrb6 rb5 rb6 vss rppd w=1u l=38.65u b=0
+xrb7 rb6 rb7 vss rppd w=1u l=38.65u b=0
+xrb8 rb7 rb8 vss rppd w=1u l=38.65u b=0
+xrb9 rb8 rb9 vss rppd w=1u l=38.65u b=0
+xrb10 rb9 ap_out vss rppd w=1u l=38.65u b=0
+
+* ALL-PASS COMPENSATION
+* Cb holds the feedback factor near 1/2 up to the loop crossover
+xcb1 ap_out ap_inn cap_cmim w=7.07u l=7.07u
+xcb2 ap_out ap_inn cap_cmim w=7.07u l=7.07u
+xcb3 ap_out ap_inn cap_cmim w=7.07u l=7.07u
+xcb4 ap_out ap_inn cap_cmim w=7.07u l=7.07u
+xcb5 ap_out ap_inn cap_cmim w=7.07u l=7.07u
+xcb6 ap_out ap_inn cap_cmim w=7.07u l=7.07u
+xcb7 ap_out ap_inn cap_cmim w=7.07u l=7.07u
+xcb8 ap_out ap_inn cap_cmim w=7.07u l=7.07u
+xcb9 ap_out ap_inn cap_cmim w=7.07u l=7.07u
+xcb10 ap_out ap_inn cap_cmim w=7.07u l=7.07u
+* Ca is Cb plus the node capacitance Cn of ap_inn, so the path factor
+* (1 + s R (Cb + Cn))/(1 + s R Cb) is the same in both paths
+xca1 in_i ap_inn cap_cmim w=7.07u l=7.07u
+xca2 in_i ap_inn cap_cmim w=7.07u l=7.07u
+xca3 in_i ap_inn cap_cmim w=7.07u l=7.07u
+xca4 in_i ap_inn cap_cmim w=7.07u l=7.07u
+xca5 in_i ap_inn cap_cmim w=7.07u l=7.07u
+xca6 in_i ap_inn cap_cmim w=7.07u l=7.07u
+xca7 in_i ap_inn cap_cmim w=7.07u l=7.07u
+xca8 in_i ap_inn cap_cmim w=7.07u l=7.07u
+xca9 in_i ap_inn cap_cmim w=7.07u l=7.07u
+xca10 in_i ap_inn cap_cmim w=7.07u l=7.07u
+* Cn is the capacitance that ap_inn drives to AC ground, about 40 fF. The
+* op-amp's input capacitance is mostly bootstrapped here, because both inputs
+* follow V+, so Cn is far below the 0.38 pF that the op-amp shows differentially.
+* The size comes from a scan of the trim bench's gain error at tt.
+xcan in_i ap_inn cap_cmim w=5u l=5u  ; Cn, 39 fF
+
+* BUFFER INPUT RESISTOR RIN
+* The same units as Ra plus a short segment. With the 1 kohm source in front,
+* Rf/(Rin + 1 kohm) then matches the all-pass path's source division at 1 MHz.
+xri1 in_q ri1 vss rppd w=1u l=38.65u b=0
+xri2 ri1 ri2 vss rppd w=1u l=38.65u b=0
+xri3 ri2 ri3 vss rppd w=1u l=38.65u b=0
+xri4 ri3 ri4 vss rppd w=1u l=38.65u b=0
+xri5 ri4 ri5 vss rppd w=1u l=38.65u b=0
+xri6 ri5 ri6 vss rppd w=1u l=38.65u b=0
+xri7 ri6 ri7 vss rppd w=1u l=38.65u b=0
+xri8 ri7 ri8 vss rppd w=1u l=38.65u b=0
+xri9 ri8 ri9 vss rppd w=1u l=38.65u b=0
+xri10 ri9 ri10 vss rppd w=1u l=38.65u b=0
+xrix ri10 buf_inn vss rppd w=1u l=0.5u b=0  ; about 200 ohm with contacts
+
+* BUFFER FEEDBACK RESISTOR RF, 10 x 10 kohm
+xrf1 buf_inn rf1 vss rppd w=1u l=38.65u b=0
+xrf2 rf1 rf2 vss rppd w=1u l=38.65u b=0
+xrf3 rf2 rf3 vss rppd w=1u l=38.65u b=0
+xrf4 rf3 rf4 vss rppd w=1u l=38.65u b=0
+xrf5 rf4 rf5 vss rppd w=1u l=38.65u b=0
+xrf6 rf5 rf6 vss rppd w=1u l=38.65u b=0
+xrf7 rf6 rf7 vss rppd w=1u l=38.65u b=0
+xrf8 rf7 rf8 vss rppd w=1u l=38.65u b=0
+xrf9 rf8 rf9 vss rppd w=1u l=38.65u b=0
+xrf10 rf9 buf_out vss rppd w=1u l=38.65u b=0
+
+* BUFFER COMPENSATION, the same Ca and Cb as the all-pass
+xcf1 buf_out buf_inn cap_cmim w=7.07u l=7.07u
+xcf2 buf_out buf_inn cap_cmim w=7.07u l=7.07u
+xcf3 buf_out buf_inn cap_cmim w=7.07u l=7.07u
+xcf4 buf_out buf_inn cap_cmim w=7.07u l=7.07u
+xcf5 buf_out buf_inn cap_cmim w=7.07u l=7.07u
+xcf6 buf_out buf_inn cap_cmim w=7.07u l=7.07u
+xcf7 buf_out buf_inn cap_cmim w=7.07u l=7.07u
+xcf8 buf_out buf_inn cap_cmim w=7.07u l=7.07u
+xcf9 buf_out buf_inn cap_cmim w=7.07u l=7.07u
+xcf10 buf_out buf_inn cap_cmim w=7.07u l=7.07u
+xci1 in_q buf_inn cap_cmim w=7.07u l=7.07u
+xci2 in_q buf_inn cap_cmim w=7.07u l=7.07u
+xci3 in_q buf_inn cap_cmim w=7.07u l=7.07u
+xci4 in_q buf_inn cap_cmim w=7.07u l=7.07u
+xci5 in_q buf_inn cap_cmim w=7.07u l=7.07u
+xci6 in_q buf_inn cap_cmim w=7.07u l=7.07u
+xci7 in_q buf_inn cap_cmim w=7.07u l=7.07u
+xci8 in_q buf_inn cap_cmim w=7.07u l=7.07u
+xci9 in_q buf_inn cap_cmim w=7.07u l=7.07u
+xci10 in_q buf_inn cap_cmim w=7.07u l=7.07u
+xcin in_q buf_inn cap_cmim w=5u l=5u  ; Cn, as in the all-pass
+
+* WIRE LOADS
+cw_in_i in_i vss 5f
+cw_in_q in_q vss 5f
+cw_ap_inn ap_inn vss 3f
+cw_ap_out ap_out vss 5f
+cw_buf_inn buf_inn vss 3f
+cw_buf_out buf_out vss 5f
+.ends feedback

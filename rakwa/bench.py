@@ -1,0 +1,123 @@
+import os
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Levels above the leaf blocks; the leaves come from the sign-off netlist.
+UPPER_LEVELS = ["design/core.sp", "design/summer.sp", "design/rakwa.sp"]
+
+VCM = 0.35
+SOURCE_OHM = 1e3
+TONE_V = 0.04
+FREQ = 1e6
+BITS = 5
+TYPICAL_CODE = 13
+TRIM_TEMP = 27.0
+RAMP_S = 1e-6              # supply and bias ramp from zero
+
+# Sense resistor that only reports the simulator's temperature
+# (rppd tc1 170 ppm/K, tc2 0.4 ppm/K2).
+SENSE_TC1 = 170e-6
+SENSE_TC2 = 0.4e-6
+
+
+def spice_options(config: Path = ROOT / "signoff" / "rakwa.toml") -> str:
+    """The simulator options of the sign-off configuration, so command benches run as decks do."""
+    with open(config, "rb") as handle:
+        return tomllib.load(handle)["spice"]["options"]
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    folder: Path
+    seed: str
+
+
+def corner_from_env(env=os.environ) -> Corner:
+    """Read the run's corner from the sign-off environment; every value must be there."""
+    missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                               "SIGNOFF_VDD", "SIGNOFF_TEMP") if not env.get(key)]
+    if missing:
+        raise RuntimeError("missing sign-off settings: " + ", ".join(missing))
+    corner = Corner(
+        name=env.get("SIGNOFF_CORNER", "unnamed"),
+        vdd=float(env["SIGNOFF_VDD"]),
+        temp=float(env["SIGNOFF_TEMP"]),
+        header=Path(env["SIGNOFF_HEADER"]),
+        netlist=Path(env["SIGNOFF_NETLIST"]),
+        folder=Path(env["SIGNOFF_DIR"]),
+        seed=env.get("SIGNOFF_SEED", ""),
+    )
+    for path in (corner.header, corner.netlist, corner.folder):
+        if not path.exists():
+            raise RuntimeError(f"{path} does not exist")
+    return corner
+
+
+def code_bits(code: int, bits: int = BITS) -> list[int]:
+    if not 0 <= code < 2 ** bits:
+        raise ValueError(f"code {code} is outside 0..{2 ** bits - 1}")
+    return [(code >> bit) & 1 for bit in range(bits)]
+
+
+def circuit(corner: Corner, title: str) -> str:
+    """Title, models, netlists, the instance and its loads; sources are added by each bench."""
+    lines = [f"* {title}",
+             f".include {corner.header}",
+             f".include {corner.netlist}"]
+    lines += [f".include {ROOT / path}" for path in UPPER_LEVELS]
+    lines += [
+        f".options {spice_options()}",
+        "",
+        "* DEVICE UNDER TEST",
+        "xdut in_i in_q vcm ibias trim0 trim1 trim2 trim3 trim4 out vdd 0 rakwa",
+        "",
+        "* NEXT STAGE ON THE OUTPUT",
+        "cload out 0 2p",
+        "rload out vcm 100k",
+        "",
+        "* SOURCE IMPEDANCES",
+        f"rsi si in_i {SOURCE_OHM:g}",
+        f"rsq sq in_q {SOURCE_OHM:g}",
+        "rvcm vcm_src vcm 100",
+        # The receiver's bias generator is a PMOS mirror output: finite output
+        # resistance and some pin capacitance.
+        "ribias vdd ibias 20meg",
+        "cibias ibias 0 0.2p",
+        "",
+        "* TEMPERATURE SENSE",
+        "vsense sense 0 dc 1",
+        "xsense sense 0 0 rppd w=1u l=38.65u b=0",
+    ]
+    lines += [f"rtrim{bit} trim{bit}_src trim{bit} 1k" for bit in range(BITS)]
+    return "\n".join(lines) + "\n"
+
+
+def sense_ratio_expected(temp: float, reference: float = TRIM_TEMP) -> float:
+    """Current ratio I(temp)/I(reference) of the sense resistor from the body coefficients."""
+    def factor(t: float) -> float:
+        delta = t - 27.0
+        return 1 + SENSE_TC1 * delta + SENSE_TC2 * delta * delta
+    return factor(reference) / factor(temp)
+
+
+def check_temperature(current_ref: float, current_run: float, temp: float) -> None:
+    """Fail when a temperature change inside one ngspice run did not take effect."""
+    expected = sense_ratio_expected(temp)
+    seen = current_run / current_ref
+    if temp == TRIM_TEMP:
+        if abs(seen - 1) > 1e-9:
+            raise RuntimeError(f"sense current moved by {seen - 1:.3e} with no temperature change")
+        return
+    # Contacts have their own coefficient, so only direction and size are held.
+    if (seen - 1) * (expected - 1) <= 0 or not 0.5 < (seen - 1) / (expected - 1) < 2.0:
+        raise RuntimeError(
+            f"temperature change to {temp} C did not take effect: sense ratio {seen:.6f}, "
+            f"expected about {expected:.6f}")

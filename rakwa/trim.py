@@ -1,0 +1,179 @@
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from rakwa import bench, phasor, spice
+
+SWEEP_POINTS = 13          # 0.5 to 2 MHz in 125 kHz steps, 1 MHz on a point
+SWEEP_LOW = 0.5e6
+SWEEP_HIGH = 2e6
+SWEEP = f"ac lin {SWEEP_POINTS} {SWEEP_LOW:g} {SWEEP_HIGH:g}"
+
+
+@dataclass
+class PathResponse:
+    """AC response of one code: the I run (V_I driven) and the Q run (V_Q driven)."""
+    freq: np.ndarray
+    v_i: np.ndarray
+    ap: np.ndarray
+    out_i: np.ndarray
+    v_q: np.ndarray
+    buf: np.ndarray
+    out_q: np.ndarray
+
+    def at(self, freq: float) -> int:
+        index = int(np.argmin(abs(self.freq - freq)))
+        if abs(self.freq[index] - freq) > 1e-6 * freq:
+            raise spice.SimulationError(f"no AC point at {freq:g} Hz")
+        return index
+
+    def figures(self, freq: float = bench.FREQ) -> dict[str, float]:
+        k = self.at(freq)
+        h_i = self.out_i[k] / self.v_i[k]
+        h_q = self.out_q[k] / self.v_q[k]
+        return {
+            "phase_deg": phasor.phase_difference_deg(self.ap[k], self.v_i[k], self.buf[k], self.v_q[k]),
+            "irr_db": phasor.irr_db(h_i, h_q),
+            "gain_error_pct": phasor.gain_error_pct(self.ap[k], self.v_i[k], self.buf[k], self.v_q[k]),
+        }
+
+
+def trim_sources(vdd: float, code: int, ramp: bool = False) -> list[str]:
+    lines = []
+    for bit, level in enumerate(bench.code_bits(code)):
+        if ramp:
+            lines.append(f"vtrim{bit} trim{bit}_src 0 pwl(0 0 {bench.RAMP_S:g} {level * vdd:g})")
+        else:
+            lines.append(f"vtrim{bit} trim{bit}_src 0 dc {level * vdd:g}")
+    return lines
+
+
+def set_code(vdd: float, code: int) -> list[str]:
+    return [f"alter vtrim{bit} dc = {level * vdd:g}"
+            for bit, level in enumerate(bench.code_bits(code))]
+
+
+def ac_pair(tag: str, analysis: str) -> list[str]:
+    """Two AC runs, one for each input, each written to its own table."""
+    return [
+        "alter vsi ac = 1",
+        "alter vsq ac = 0",
+        analysis,
+        "let vi = v(si)",
+        "let ap = v(xdut.ap_out)",
+        "let outv = v(out)",
+        f"wrdata {tag}_i.txt vi ap outv",
+        "alter vsi ac = 0",
+        "alter vsq ac = 1",
+        analysis,
+        "let vq = v(sq)",
+        "let buf = v(xdut.buf_out)",
+        "let outv = v(out)",
+        f"wrdata {tag}_q.txt vq buf outv",
+    ]
+
+
+def search_lines(vdd: float) -> list[str]:
+    lines = [f"option temp = {bench.TRIM_TEMP:g}",
+             "op",
+             "let sense = -i(vsense)",
+             'echo "sense_search = $&sense"']
+    for code in range(2 ** bench.BITS):
+        lines += set_code(vdd, code)
+        lines += ac_pair(f"search_{code}", SWEEP)
+    return lines
+
+
+def deck(corner: bench.Corner) -> str:
+    """One ngspice run: the search at 27 C, then every code at the run temperature.
+
+    Both halves share one netlist load, so a mismatch sample keeps its draw.
+    At 27 C the search itself is the measurement.
+    """
+    vdd = corner.vdd
+    text = bench.circuit(corner, "Rakwa trim search")
+    sources = [
+        "",
+        "* SOURCES",
+        "vdd vdd 0 dc {vdd}",
+        f"vcm vcm_src 0 dc {bench.VCM:g}",
+        f"vsi si 0 dc {bench.VCM:g} ac 1",
+        f"vsq sq 0 dc {bench.VCM:g} ac 0",
+        "ibias vdd ibias dc 5u",
+    ] + trim_sources(vdd, bench.TYPICAL_CODE)
+    control = [".control", "set wr_vecnames", "set wr_singlescale"]
+    control += search_lines(vdd)
+    control += [f"option temp = {corner.temp:g}",
+                "op",
+                "let sense = -i(vsense)",
+                'echo "sense_run = $&sense"']
+    if corner.temp != bench.TRIM_TEMP:
+        for code in range(2 ** bench.BITS):
+            control += set_code(vdd, code)
+            control += ac_pair(f"run_{code}", SWEEP)
+    control += ["quit 0", ".endc", ".end"]
+    return text + "\n".join(sources) + "\n" + "\n".join(control) + "\n"
+
+
+def read_response(folder, tag: str) -> PathResponse:
+    run_i = spice.read_table(folder / f"{tag}_i.txt")
+    run_q = spice.read_table(folder / f"{tag}_q.txt")
+    freq_i = np.real(run_i["frequency"])
+    freq_q = np.real(run_q["frequency"])
+    if freq_i.shape != freq_q.shape or not np.allclose(freq_i, freq_q):
+        raise spice.SimulationError(f"{tag}: I and Q runs have different frequencies")
+    return PathResponse(freq_i, run_i["vi"], run_i["ap"], run_i["outv"],
+                        run_q["vq"], run_q["buf"], run_q["outv"])
+
+
+def search(folder) -> tuple[int, dict[int, PathResponse]]:
+    responses = {code: read_response(folder, f"search_{code}") for code in range(2 ** bench.BITS)}
+    irr = {code: response.figures()["irr_db"] for code, response in responses.items()}
+    return phasor.pick_code(irr), responses
+
+
+def write_code_table(path, responses: dict[int, PathResponse], picked: int) -> None:
+    """The search's phase, gain error and image rejection at 1 MHz and 27 C, one line a code."""
+    lines = ["code,phase_deg,gain_error_pct,irr_db,picked"]
+    for code, response in sorted(responses.items()):
+        figures = response.figures()
+        lines.append(f"{code},{figures['phase_deg']:.4f},{figures['gain_error_pct']:.4f},"
+                     f"{figures['irr_db']:.3f},{int(code == picked)}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def measure(corner: bench.Corner) -> dict[str, float]:
+    folder = corner.folder
+    path = folder / "trim.sp"
+    path.write_text(deck(corner))
+    log = spice.run(path, folder)
+    found = spice.figures(log)
+    bench.check_temperature(found["sense_search"], found["sense_run"], corner.temp)
+
+    code, responses = search(folder)
+    write_code_table(folder / "codes.csv", responses, code)
+    run = "search" if corner.temp == bench.TRIM_TEMP else "run"
+    trimmed = read_response(folder, f"{run}_{code}")
+    untrimmed = read_response(folder, f"{run}_{bench.TYPICAL_CODE}")
+    below, above = phasor.codes_to_ends(code)
+    result = {"code": code, "codes_below": below, "codes_above": above}
+    result.update(trimmed.figures())
+    result["flatness_db"] = phasor.flatness_db(
+        trimmed.freq, trimmed.ap / trimmed.v_i, trimmed.buf / trimmed.v_q,
+        SWEEP_LOW, SWEEP_HIGH)
+    before = untrimmed.figures()
+    result["phase_untrimmed_deg"] = before["phase_deg"]
+    result["irr_untrimmed_db"] = before["irr_db"]
+    return result
+
+
+def main() -> int:
+    corner = bench.corner_from_env()
+    for name, value in measure(corner).items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,255 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rakwa import bench, channel, trim
+from rakwa.spice import SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+# CODES
+
+def test_code_bits_are_lsb_first():
+    assert bench.code_bits(13) == [1, 0, 1, 1, 0]
+    assert bench.code_bits(16) == [0, 0, 0, 0, 1]
+
+
+@pytest.mark.parametrize("code", [-1, 32])
+def test_code_out_of_range_raises(code):
+    with pytest.raises(ValueError):
+        bench.code_bits(code)
+
+
+def test_set_code_drives_trim4_for_the_msb():
+    lines = trim.set_code(1.2, 16)
+    assert "alter vtrim4 dc = 1.2" in lines
+    assert "alter vtrim0 dc = 0" in lines
+
+
+# CORNER ENVIRONMENT
+
+def test_missing_environment_raises():
+    with pytest.raises(RuntimeError, match="SIGNOFF_HEADER"):
+        bench.corner_from_env({"SIGNOFF_VDD": "1.2"})
+
+
+def test_corner_reads_environment(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    corner = bench.corner_from_env({
+        "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+        "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.08", "SIGNOFF_TEMP": "-40",
+        "SIGNOFF_CORNER": "ss"})
+    assert (corner.vdd, corner.temp, corner.name) == (1.08, -40.0, "ss")
+
+
+# TEMPERATURE CHANGE INSIDE ONE RUN
+
+def test_sense_ratio_direction():
+    # rppd rises with temperature, so the sense current falls when hot
+    assert bench.sense_ratio_expected(85) < 1 < bench.sense_ratio_expected(-40)
+
+
+def test_temperature_check_accepts_the_expected_ratio():
+    bench.check_temperature(1.0, bench.sense_ratio_expected(85), 85)
+    bench.check_temperature(1.0, 1.0, 27)
+
+
+@pytest.mark.parametrize("seen", [1.0, 1 / bench.sense_ratio_expected(85)])
+def test_temperature_check_rejects_no_change_or_wrong_sign(seen):
+    with pytest.raises(RuntimeError):
+        bench.check_temperature(1.0, seen, 85)
+
+
+def test_temperature_check_rejects_a_move_at_27():
+    with pytest.raises(RuntimeError):
+        bench.check_temperature(1.0, 1.001, 27)
+
+
+# TRIM SEARCH ON SYNTHETIC TABLES
+
+def write_table(path, scale_name, scale, vectors):
+    names = [scale_name] + [name for name, _ in vectors for _ in (0, 1)]
+    lines = [" " + "".join(f"{name:<16}" for name in names)]
+    for k, value in enumerate(scale):
+        fields = [value]
+        for _, data in vectors:
+            fields += [data[k].real, data[k].imag]
+        lines.append(" " + " ".join(f"{field: .9e}" for field in fields) + " ")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def ideal_response(folder, tag, x_scale, gain_error=0.0):
+    """All-pass with x = x_scale at 1 MHz, buffer -1, summer -(ap + buf)."""
+    freq = np.linspace(trim.SWEEP_LOW, trim.SWEEP_HIGH, trim.SWEEP_POINTS)
+    x = x_scale * freq / bench.FREQ
+    ap = (1 + gain_error) * (1 - 1j * x) / (1 + 1j * x)
+    buf = -np.ones_like(ap)
+    one = np.ones_like(ap)
+    write_table(folder / f"{tag}_i.txt", "frequency", freq, [("vi", one), ("ap", ap), ("outv", -ap)])
+    write_table(folder / f"{tag}_q.txt", "frequency", freq, [("vq", one), ("buf", buf), ("outv", -buf)])
+
+
+def test_search_picks_the_code_nearest_quadrature(tmp_path):
+    # x runs 0.8 to 1.2 with the code, so code 16 is exact
+    for code in range(32):
+        ideal_response(tmp_path, f"search_{code}", 0.8 + 0.4 * code / 32)
+    code, _ = trim.search(tmp_path)
+    assert code == 16
+
+
+def test_search_follows_the_best_code_when_reversed(tmp_path):
+    for code in range(32):
+        ideal_response(tmp_path, f"search_{code}", 1.2 - 0.4 * code / 32)
+    code, _ = trim.search(tmp_path)
+    assert code == 16
+
+
+def test_response_figures_of_an_ideal_shifter(tmp_path):
+    ideal_response(tmp_path, "run_5", 1.0, gain_error=0.01)
+    figures = trim.read_response(tmp_path, "run_5").figures()
+    assert figures["phase_deg"] == pytest.approx(90.0, abs=1e-6)
+    assert figures["gain_error_pct"] == pytest.approx(1.0, abs=1e-6)
+    # IRR = 4/e^2 with the phase exact
+    assert figures["irr_db"] == pytest.approx(10 * math.log10(4 / 0.01 ** 2), abs=0.05)
+
+
+def test_missing_code_table_raises(tmp_path):
+    for code in range(31):
+        ideal_response(tmp_path, f"search_{code}", 1.0)
+    with pytest.raises((SimulationError, FileNotFoundError, ValueError)):
+        trim.search(tmp_path)
+
+
+def test_response_without_a_1mhz_point_raises(tmp_path):
+    freq = np.array([0.5e6, 2e6])
+    one = np.ones(2, dtype=complex)
+    write_table(tmp_path / "x_i.txt", "frequency", freq, [("vi", one), ("ap", -1j * one), ("outv", 1j * one)])
+    write_table(tmp_path / "x_q.txt", "frequency", freq, [("vq", one), ("buf", -one), ("outv", one)])
+    with pytest.raises(SimulationError):
+        trim.read_response(tmp_path, "x").figures()
+
+
+def test_deck_searches_every_code_at_27_and_measures_at_the_run_temperature(tmp_path):
+    corner = bench.Corner("ss", 1.08, -40.0, tmp_path / "h", tmp_path / "n", tmp_path, "1")
+    text = trim.deck(corner)
+    assert text.count("_i.txt") == 64
+    assert text.index("option temp = 27") < text.index("option temp = -40")
+    assert "wrdata search_31_q.txt" in text and "wrdata run_31_q.txt" in text
+
+
+def test_deck_at_27_measures_on_the_search(tmp_path):
+    corner = bench.Corner("tt", 1.2, 27.0, tmp_path / "h", tmp_path / "n", tmp_path, "1")
+    assert "run_0_i.txt" not in trim.deck(corner)
+
+
+# CHANNEL TONES
+
+def source_value(line, time):
+    """Value of one SIN source line of the channel deck at a time."""
+    fields = re.search(r"sin\(([^)]*)\)", line).group(1).split()
+    offset, amplitude, freq, _, _, phase = (float(field) for field in fields)
+    return offset + amplitude * math.sin(2 * math.pi * freq * time + math.radians(phase))
+
+
+def inputs(lines, time):
+    by_name = {line.split()[0]: line for line in lines}
+    i = source_value(by_name["vwi"], time) + source_value(by_name["vmi"], time)
+    q = source_value(by_name["vwq"], time) + source_value(by_name["vmq"], time)
+    return i, q
+
+
+@pytest.mark.parametrize("time", [0.0, 0.13e-6, 0.61e-6])
+def test_first_run_puts_both_tones_on_i(time):
+    i, q = inputs(channel.tone_lines(+1), time)
+    assert i == pytest.approx(2 * bench.TONE_V * math.cos(2 * math.pi * bench.FREQ * time), abs=1e-12)
+    assert q == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("time", [0.0, 0.13e-6, 0.61e-6])
+def test_second_run_puts_both_tones_on_q(time):
+    i, q = inputs(channel.tone_lines(-1), time)
+    assert i == pytest.approx(0.0, abs=1e-12)
+    assert q == pytest.approx(-2 * bench.TONE_V * math.sin(2 * math.pi * bench.FREQ * time), abs=1e-12)
+
+
+def test_inverting_alter_matches_the_second_run():
+    altered = {line.split()[1]: line for line in channel.invert_image()}
+    second = {line.split()[0]: line for line in channel.tone_lines(-1)}
+    for name in ("vmi", "vmq"):
+        values = altered[f"@{name}[sin]"].split("= [")[1].rstrip(" ]").split()
+        assert f"sin({' '.join(values)})" == re.search(r"sin\([^)]*\)", second[name]).group(0)
+
+
+# SETTLING
+
+def test_output_phasor_of_a_settled_tone():
+    time = np.linspace(0, channel.STOP_S, 16001)
+    out = 0.35 + 0.08 * np.cos(2 * np.pi * bench.FREQ * time + 0.3)
+    value = channel.output_phasor(time, out)
+    assert abs(value) == pytest.approx(0.08, rel=1e-5)
+    assert np.angle(value) == pytest.approx(0.3, abs=1e-5)
+
+
+def test_output_phasor_refuses_a_drifting_tone():
+    time = np.linspace(0, channel.STOP_S, 16001)
+    out = 0.35 + 0.08 * (1 - np.exp(-time / 3e-6)) * np.cos(2 * np.pi * bench.FREQ * time)
+    with pytest.raises(SimulationError):
+        channel.output_phasor(time, out)
+
+
+# STABILITY DECK
+
+def device_lines(text):
+    lines = []
+    for line in text.splitlines():
+        line = line.split(";")[0].strip()
+        if re.match(r"^x(r[pqs]\d+|cl) ", line):
+            lines.append(re.sub(r"\b(vss|0)\b", "ground", line))
+    return sorted(lines)
+
+
+def test_stability_summer_matches_the_summer_block():
+    block = (ROOT / "design" / "summer.sp").read_text()
+    deck = (ROOT / "benches" / "stability.sp").read_text()
+    assert len(device_lines(block)) == 31
+    assert device_lines(deck) == device_lines(block)
+
+
+# MISMATCH RECORD
+
+def make_sample(runs, number, text):
+    folder = runs / "spec" / "trim" / f"tt_temp_27_sample_{number}"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+
+
+def figures_text(code, phase, gain, irr, flatness):
+    return (f"code = {code}\nphase_deg = {phase}\ngain_error_pct = {gain}\n"
+            f"irr_db = {irr}\nflatness_db = {flatness}\n")
+
+
+def test_record_counts_failures_and_limits(tmp_path):
+    from rakwa import record
+    make_sample(tmp_path, 1, figures_text(13, 90.1, 0.2, 45.0, 0.05))
+    make_sample(tmp_path, 2, figures_text(12, 89.9, -1.5, 33.0, 0.2))
+    make_sample(tmp_path, 10, "Traceback\nrakwa.spice.SimulationError: timestep too small\n")
+    passed, failed = record.read_samples(tmp_path)
+    assert sorted(passed) == [1, 2]
+    assert failed == {10: "rakwa.spice.SimulationError: timestep too small"}
+    text = record.summary(passed, failed, "a test")
+    row = next(line for line in text.splitlines() if line.startswith("| irr_db"))
+    assert row.split("|")[1:][-2].strip() == "1"
+    assert "| 39 |" in row
+
+
+def test_record_without_samples_raises(tmp_path):
+    from rakwa import record
+    with pytest.raises(FileNotFoundError):
+        record.read_samples(tmp_path)
