@@ -30,7 +30,7 @@ mismatch:
 # CODE TABLE AT ONE CORNER AND 27 C
 trim:
 	$(SIGNOFF) sim $(CONFIG) trim --corner $(CORNER) --at temp=27 --samples 0 --out build/trim-$(CORNER)
-	cat build/trim-$(CORNER)/spec/trim/$(CORNER)_temp_27/codes.csv
+	cat build/trim-$(CORNER)/spec/trim/$(CORNER)_temp_27*/codes.csv
 
 # TESTS AND SIGN-OFF
 test: pytest signoff

@@ -225,7 +225,7 @@ def test_stability_summer_matches_the_summer_block():
 # MISMATCH RECORD
 
 def make_sample(runs, number, text):
-    folder = runs / "spec" / "trim" / f"tt_temp_27_sample_{number}"
+    folder = runs / "spec" / "trim" / f"tt_temp_27.0_sample_{number}"
     folder.mkdir(parents=True)
     (folder / "command.log").write_text(text)
 
