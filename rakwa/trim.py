@@ -148,7 +148,7 @@ def measure(corner: bench.Corner) -> dict[str, float]:
     path = folder / "trim.sp"
     path.write_text(deck(corner))
     log = spice.run(path, folder)
-    found = spice.figures(log)
+    found = spice.figures(log, ["sense_search", "sense_run"])
     bench.check_temperature(found["sense_search"], found["sense_run"], corner.temp)
 
     code, responses = search(folder)
