@@ -1,7 +1,6 @@
-* BIAS TREE
+.subckt bias_tree ibias bias_ap bias_buf bias_sum vdd vss
 * vdd is not used by the NMOS mirrors. It stays on the port list so that every bias
 * tree instance is wired the same way.
-.subckt bias_tree ibias bias_ap bias_buf bias_sum vdd vss
 
 * INPUT DIODE
 XMdiode ibias ibias vss vss sg13_lv_nmos w=4u l=12u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ about 0.48 V at 5 uA, tt

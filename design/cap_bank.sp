@@ -1,4 +1,3 @@
-* C1 TRIM BANK
 .subckt cap_bank top trim0 trim1 trim2 trim3 trim4 vss
 .param unit_side=4.52u $ 31.37 fF, one 31.05 fF step after the off residual
 .param odd_length=3.18u

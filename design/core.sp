@@ -1,4 +1,3 @@
-* Matched core: all-pass and buffer op-amps, R1 and the C1 bank
 .subckt core in_i ap_inn ap_out buf_inn buf_out vcm trim0 trim1 trim2 trim3 trim4 bias_ap bias_buf vdd vss
 
 * OP-AMPS, identical and side by side

@@ -1,8 +1,7 @@
-* All-pass feedback pair and buffer network, rppd 1 um wide with MIM compensation
 .subckt feedback in_i in_q ap_inn ap_out buf_inn buf_out vss
 
 * ALL-PASS INPUT RESISTOR RA, 10 x 10 kohm
-* 1 um rppd keeps the end capacitance at ap_inn near 0.1 pF, 38.65 um gives 10.0 kohm
+* 1 um rppd keeps the end capacitance at ap_inn small, 38.65 um gives 10.0 kohm
 xra1 in_i ra1 vss rppd w=1u l=38.65u b=0
 xra2 ra1 ra2 vss rppd w=1u l=38.65u b=0
 xra3 ra2 ra3 vss rppd w=1u l=38.65u b=0
@@ -27,7 +26,7 @@ xrb9 rb8 rb9 vss rppd w=1u l=38.65u b=0
 xrb10 rb9 ap_out vss rppd w=1u l=38.65u b=0
 
 * ALL-PASS COMPENSATION
-* Cb holds the feedback factor near 1/2 up to the loop crossover
+* Cb, 10 x 75 fF, holds the feedback factor near 1/2 up to the loop crossover
 xcb1 ap_out ap_inn cap_cmim w=7.07u l=7.07u
 xcb2 ap_out ap_inn cap_cmim w=7.07u l=7.07u
 xcb3 ap_out ap_inn cap_cmim w=7.07u l=7.07u

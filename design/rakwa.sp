@@ -1,4 +1,3 @@
-* Rakwa quadrature phase shifter and image-reject combiner
 .subckt rakwa in_i in_q vcm ibias trim0 trim1 trim2 trim3 trim4 out vdd vss
 xbias ibias bias_ap bias_buf bias_sum vdd vss bias_tree
 xcore in_i ap_inn ap_out buf_inn buf_out vcm trim0 trim1 trim2 trim3 trim4 bias_ap bias_buf vdd vss core

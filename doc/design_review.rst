@@ -25,13 +25,13 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - DR3
      - Code 16 was not the typical code, and the bank ran out at ff.
      - medium
-     - C1 spans 0.80 to 1.28 of its typical value in 1.55 % steps. The typical code is 13 and untrimmed figures are quoted there.
-     - The trim bench prints the code and the codes left to each end. ss picks 3 and ff picks 28 on the schematic, three codes inside each end.
+     - The C1 bank is sized for 0.79 to 1.27 of the typical C1 in 1.55 % steps. The typical code is 13 and untrimmed figures are quoted there.
+     - The trim bench prints the code and the codes left to each end. In `signoff run` (schematic) tt picks 13, ss picks 3 and ff picks 28, three codes inside each end.
    * - DR4
      - The tail headroom budget took 0.35 V common mode, but the all-pass op-amp's inputs reach 0.41 V.
      - medium
      - tail_margin_mv is taken at 0.41 V, with 70 mV of design margin at ss.
-     - tail_saturation at every corner (93 mV at ss).
+     - tail_saturation at every corner (93 mV at ss in `signoff run`, schematic).
    * - DR5
      - A model built from R1 and the bank alone misses the fixed node capacitance and is 2.5 to 5 degrees off.
      - high for the model row

@@ -1,6 +1,6 @@
 # Summer phase margin with a small lead capacitor
 
-The first summer had a 75 fF lead capacitor across its feedback resistor. The stability bench gave 51 degrees of phase margin at tt over -40 to 85 C.
+The first summer had a 75 fF lead capacitor across its feedback resistor. The stability bench (schematic, tt) gave 51 degrees of phase margin over -40 to 85 C.
 
-- Cause: the summing node carries three rppd ends and the op-amp's full input capacitance (the summer's inputs do not move, so nothing is bootstrapped), about 0.5 pF on 33 kohm. Its pole lands near the 8 MHz loop crossover.
-- Fix: the lead capacitor is 14 um square (0.29 pF), about half the node's capacitance, so the feedback factor stays at or above 1/3. The margin is then 65.7 degrees at worst (ff at 85 C). The lead's pole at 5.4 MHz is common to both paths and does not touch the image rejection.
+- Cause: the summing node carries three rppd ends and the op-amp's full input capacitance (the summer's inputs do not move, so nothing is bootstrapped). By hand that is about 0.5 pF on 33 kohm, a pole near the 8 MHz loop crossover.
+- Fix: the lead capacitor is 14 um square (0.29 pF), about half the node's estimated capacitance. The stability bench in `signoff run` then gives 65.7 degrees at worst (ff at 85 C). The lead's pole, near 5.5 MHz, is common to both paths and does not touch the image rejection.
