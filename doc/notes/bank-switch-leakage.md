@@ -1,12 +1,26 @@
-# Off-switch leakage in the C1 bank at fast and hot corners
+# Off-switch leakage in the C1 bank
 
-An off bit leaves its bottom plate on the drain of an sg13_lv_nmos switch. At ff and 85 C the leakage of the off switches shows at the C1 node as a loss. The table is Re Y / Im Y at 1 MHz from a scratch AC bench of the bank alone (schematic, not committed):
+Each off bit of the first bank left its bottom plate on the drain of one sg13_lv_nmos switch, with the gate and source at vss. The floating plate then sat near vss, where the channel conducts in weak inversion at zero drain voltage. Every off switch put its channel conductance (about 7 nS at ff and 85 C) on C1, so the loss grew with the number of off units. At the crossing of fast MOS with wcs passives, 1.08 V and 85 C, the trim picks code 3 and 28 units are off. There the gain error moved from +0.25 % at 27 C to -0.77 % at 85 C, and mismatch would have taken it past the 1 % limit.
 
-| Condition | Code 0 | Code 13 | Code 28 | Code 31 |
-|---|---|---|---|---|
-| ff, 85 C | 16.8 mrad | 7.8 mrad | 1.19 mrad | 0.16 mrad |
-| tt, 85 C | 2.49 mrad | 1.26 mrad | 0.35 mrad | 0.21 mrad |
-| tt and ss at 27 C, ss at -40 and 85 C | at most 0.31 mrad | | | |
+- Cause: sg13_lv_nmos has no low-leakage option, and longer or narrower devices leak more. A scratch sweep (not committed) gave the product of on-resistance at ss, -40 C and 1.08 V with off conductance at ff and 85 C as 1.1e-5 to 1.4e-5 for minimum length, 4e-4 at 1 um, and 6e-5 to 1.2e-4 for sg13_lv_pmos.
+- Fix: each unit switch is now two sg13_lv_nmos of 0.6/0.13 um in series, with an sg13_lv_pmos of 0.3/0.13 um that pulls the middle node to vdd while the bit is off. The device at the bottom plate then has vdd on one side and leaks only until the floating plate has risen enough to cut it off. The pair has the on-resistance of the old 0.3 um device (3.1 kohm at ss), the cell stays all sg13_lv, and the trim pins drive it directly.
 
-- Cause: the unit switch is the shortest and narrowest sg13_lv_nmos, which is already the lowest-leakage choice in that device. Longer or narrower devices leak more.
-- Status: not fixed. The ff corner picks code 28, where the loss is 1.19 mrad, and the trim bench in `signoff run` gives 43.2 dB there at 85 C. A fast and hot chip that needed a low code would see more loss. No run here has produced that case, and the crossing runs that could are still pending. A scratch bank with sg13_hv_nmos switches (W 1 um, L 0.45 um) held every case that was run under 0.72 mrad, at the cost of a new fixed part.
+## Loss and on-resistance cost
+
+The bank deck (`benches/cap_bank.sp`, bank alone on the schematic, top at 0.35 V) splits the loss angle Re Y / Im Y at 1 MHz into a leakage part, which falls as 1/f, and an on-resistance part, which rises as f, from runs at 0.5 and 2 MHz. Figures are in mrad, from `signoff sim signoff/rakwa.toml bank` at tt, ss and ff and `signoff sim crossings/rakwa.toml bank` at ff_wcs and ss_bcs. The first bank's figures come from the same deck run on a scratch copy of that bank.
+
+| Corner | Part | Code 0 | Code 13 | Code 28 | Code 31 |
+|---|---|---|---|---|---|
+| ff, 85 C, 1.32 V, first bank | leakage | 16.75 | 7.70 | 1.04 | 0.006 |
+| ff, 85 C, 1.32 V | leakage | 0.027 | 0.015 | 0.008 | 0.006 |
+| ff_wcs (ff MOS, wcs passives), 85 C, 1.08 V, first bank | leakage | 13.88 | 6.37 | 0.86 | 0.005 |
+| ff_wcs (ff MOS, wcs passives), 85 C, 1.08 V | leakage | 0.022 | 0.012 | 0.006 | 0.005 |
+| ss, -40 C, 1.08 V, first bank | on-resistance | 0.000 | 0.143 | 0.248 | 0.264 |
+| ss, -40 C, 1.08 V | on-resistance | 0.000 | 0.140 | 0.242 | 0.258 |
+| ss_bcs (ss MOS, bcs passives), -40 C, 1.08 V | on-resistance | 0.000 | 0.115 | 0.199 | 0.212 |
+
+A loss angle of d costs about d of all-pass gain at x = 1 and no phase to first order, so 0.26 mrad is 0.026 % of gain. The new bank adds 5 fF of off residual at code 13 (its wider series device), which the odd unit gave back (3.18 to 2.46 um). The step is 30.8 fF at tt.
+
+## At the crossing
+
+The trim bench at ff_wcs (`signoff sim crossings/rakwa.toml trim`, schematic) now picks code 3 and gives a gain error of +0.18 % at 27 C and +0.19 % at 85 C, with 39.8 dB of image rejection at 85 C. The figures are on whole paths, so they sit about 0.18 % lower than the figure used before (`doc/notes/gain-from-whole-paths.md`). What is left at 85 C is the R1C1 drift of the code set at 27 C (88.79 degrees), not leakage.
