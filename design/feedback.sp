@@ -26,34 +26,36 @@ xrb9 rb8 rb9 vss rppd w=1u l=38.65u b=0
 xrb10 rb9 ap_out vss rppd w=1u l=38.65u b=0
 
 * ALL-PASS COMPENSATION
-* Cb, 10 x 75 fF, holds the feedback factor near 1/2 up to the loop crossover
-xcb1 ap_out ap_inn cap_cmim w=7.07u l=7.07u
-xcb2 ap_out ap_inn cap_cmim w=7.07u l=7.07u
-xcb3 ap_out ap_inn cap_cmim w=7.07u l=7.07u
-xcb4 ap_out ap_inn cap_cmim w=7.07u l=7.07u
-xcb5 ap_out ap_inn cap_cmim w=7.07u l=7.07u
-xcb6 ap_out ap_inn cap_cmim w=7.07u l=7.07u
-xcb7 ap_out ap_inn cap_cmim w=7.07u l=7.07u
-xcb8 ap_out ap_inn cap_cmim w=7.07u l=7.07u
-xcb9 ap_out ap_inn cap_cmim w=7.07u l=7.07u
-xcb10 ap_out ap_inn cap_cmim w=7.07u l=7.07u
+* Cb, 10 x 75 fF, holds the feedback factor near 1/2 up to the loop crossover.
+* Every MIM has its top plate on ap_inn, whose capacitance sets the path gain, and
+* its Metal5 bottom plate on the driven node, in_i or ap_out.
+xcb1 ap_inn ap_out cap_cmim w=7.07u l=7.07u
+xcb2 ap_inn ap_out cap_cmim w=7.07u l=7.07u
+xcb3 ap_inn ap_out cap_cmim w=7.07u l=7.07u
+xcb4 ap_inn ap_out cap_cmim w=7.07u l=7.07u
+xcb5 ap_inn ap_out cap_cmim w=7.07u l=7.07u
+xcb6 ap_inn ap_out cap_cmim w=7.07u l=7.07u
+xcb7 ap_inn ap_out cap_cmim w=7.07u l=7.07u
+xcb8 ap_inn ap_out cap_cmim w=7.07u l=7.07u
+xcb9 ap_inn ap_out cap_cmim w=7.07u l=7.07u
+xcb10 ap_inn ap_out cap_cmim w=7.07u l=7.07u
 * Ca is Cb plus the node capacitance Cn of ap_inn, so the path factor
 * (1 + s R (Cb + Cn))/(1 + s R Cb) is the same in both paths
-xca1 in_i ap_inn cap_cmim w=7.07u l=7.07u
-xca2 in_i ap_inn cap_cmim w=7.07u l=7.07u
-xca3 in_i ap_inn cap_cmim w=7.07u l=7.07u
-xca4 in_i ap_inn cap_cmim w=7.07u l=7.07u
-xca5 in_i ap_inn cap_cmim w=7.07u l=7.07u
-xca6 in_i ap_inn cap_cmim w=7.07u l=7.07u
-xca7 in_i ap_inn cap_cmim w=7.07u l=7.07u
-xca8 in_i ap_inn cap_cmim w=7.07u l=7.07u
-xca9 in_i ap_inn cap_cmim w=7.07u l=7.07u
-xca10 in_i ap_inn cap_cmim w=7.07u l=7.07u
+xca1 ap_inn in_i cap_cmim w=7.07u l=7.07u
+xca2 ap_inn in_i cap_cmim w=7.07u l=7.07u
+xca3 ap_inn in_i cap_cmim w=7.07u l=7.07u
+xca4 ap_inn in_i cap_cmim w=7.07u l=7.07u
+xca5 ap_inn in_i cap_cmim w=7.07u l=7.07u
+xca6 ap_inn in_i cap_cmim w=7.07u l=7.07u
+xca7 ap_inn in_i cap_cmim w=7.07u l=7.07u
+xca8 ap_inn in_i cap_cmim w=7.07u l=7.07u
+xca9 ap_inn in_i cap_cmim w=7.07u l=7.07u
+xca10 ap_inn in_i cap_cmim w=7.07u l=7.07u
 * Cn is the capacitance that ap_inn drives to AC ground, about 40 fF. The
 * op-amp's input capacitance is mostly bootstrapped here, because both inputs
 * follow V+, so Cn is far below the 0.38 pF that the op-amp shows differentially.
 * The size comes from a scan of the trim bench's gain error at tt.
-xcan in_i ap_inn cap_cmim w=5u l=5u  ; Cn, 39 fF
+xcan ap_inn in_i cap_cmim w=5u l=5u  ; Cn, 39 fF
 
 * BUFFER INPUT RESISTOR RIN
 * The same units as Ra plus a short segment. With the 1 kohm source in front,
@@ -83,27 +85,27 @@ xrf9 rf8 rf9 vss rppd w=1u l=38.65u b=0
 xrf10 rf9 buf_out vss rppd w=1u l=38.65u b=0
 
 * BUFFER COMPENSATION, the same Ca and Cb as the all-pass
-xcf1 buf_out buf_inn cap_cmim w=7.07u l=7.07u
-xcf2 buf_out buf_inn cap_cmim w=7.07u l=7.07u
-xcf3 buf_out buf_inn cap_cmim w=7.07u l=7.07u
-xcf4 buf_out buf_inn cap_cmim w=7.07u l=7.07u
-xcf5 buf_out buf_inn cap_cmim w=7.07u l=7.07u
-xcf6 buf_out buf_inn cap_cmim w=7.07u l=7.07u
-xcf7 buf_out buf_inn cap_cmim w=7.07u l=7.07u
-xcf8 buf_out buf_inn cap_cmim w=7.07u l=7.07u
-xcf9 buf_out buf_inn cap_cmim w=7.07u l=7.07u
-xcf10 buf_out buf_inn cap_cmim w=7.07u l=7.07u
-xci1 in_q buf_inn cap_cmim w=7.07u l=7.07u
-xci2 in_q buf_inn cap_cmim w=7.07u l=7.07u
-xci3 in_q buf_inn cap_cmim w=7.07u l=7.07u
-xci4 in_q buf_inn cap_cmim w=7.07u l=7.07u
-xci5 in_q buf_inn cap_cmim w=7.07u l=7.07u
-xci6 in_q buf_inn cap_cmim w=7.07u l=7.07u
-xci7 in_q buf_inn cap_cmim w=7.07u l=7.07u
-xci8 in_q buf_inn cap_cmim w=7.07u l=7.07u
-xci9 in_q buf_inn cap_cmim w=7.07u l=7.07u
-xci10 in_q buf_inn cap_cmim w=7.07u l=7.07u
-xcin in_q buf_inn cap_cmim w=5u l=5u  ; Cn, as in the all-pass
+xcf1 buf_inn buf_out cap_cmim w=7.07u l=7.07u
+xcf2 buf_inn buf_out cap_cmim w=7.07u l=7.07u
+xcf3 buf_inn buf_out cap_cmim w=7.07u l=7.07u
+xcf4 buf_inn buf_out cap_cmim w=7.07u l=7.07u
+xcf5 buf_inn buf_out cap_cmim w=7.07u l=7.07u
+xcf6 buf_inn buf_out cap_cmim w=7.07u l=7.07u
+xcf7 buf_inn buf_out cap_cmim w=7.07u l=7.07u
+xcf8 buf_inn buf_out cap_cmim w=7.07u l=7.07u
+xcf9 buf_inn buf_out cap_cmim w=7.07u l=7.07u
+xcf10 buf_inn buf_out cap_cmim w=7.07u l=7.07u
+xci1 buf_inn in_q cap_cmim w=7.07u l=7.07u
+xci2 buf_inn in_q cap_cmim w=7.07u l=7.07u
+xci3 buf_inn in_q cap_cmim w=7.07u l=7.07u
+xci4 buf_inn in_q cap_cmim w=7.07u l=7.07u
+xci5 buf_inn in_q cap_cmim w=7.07u l=7.07u
+xci6 buf_inn in_q cap_cmim w=7.07u l=7.07u
+xci7 buf_inn in_q cap_cmim w=7.07u l=7.07u
+xci8 buf_inn in_q cap_cmim w=7.07u l=7.07u
+xci9 buf_inn in_q cap_cmim w=7.07u l=7.07u
+xci10 buf_inn in_q cap_cmim w=7.07u l=7.07u
+xcin buf_inn in_q cap_cmim w=5u l=5u  ; Cn, as in the all-pass
 
 * WIRE LOADS
 cw_in_i in_i vss 5f
@@ -112,4 +114,13 @@ cw_ap_inn ap_inn vss 3f
 cw_ap_out ap_out vss 5f
 cw_buf_inn buf_inn vss 3f
 cw_buf_out buf_out vss 5f
+
+* BOTTOM PLATES
+* Metal5 to substrate, 7 aF/um2 and 27 aF/um over the plate, which is 0.6 um
+* larger than the MIM on each side: 1.37 fF for a 7.07 um unit and 0.94 fF for
+* the 5 um Cn part.
+cbp_in_i in_i vss 14.7f
+cbp_ap_out ap_out vss 13.7f
+cbp_in_q in_q vss 14.7f
+cbp_buf_out buf_out vss 13.7f
 .ends feedback

@@ -43,10 +43,15 @@ xrs10 rs9 out vss rppd w=1u l=38.65u b=0
 * LEAD CAPACITOR
 * 0.29 pF, about half the summing node's estimated capacitance. The stability
 * bench gives at least 65.7 degrees with it and 51 degrees with 75 fF. Its pole
-* is common to both paths.
-xcl out sum_inn cap_cmim w=14u l=14u
+* is common to both paths. The top plate faces the summing node, so the bottom
+* plate's capacitance to substrate sits on the driven output.
+xcl sum_inn out cap_cmim w=14u l=14u
 
 * WIRE LOADS
-cw_sum_inn sum_inn vss 3f
-cw_out out vss 10f
+* The op-amp's pin loads sit here, because the same op-amp is drawn in the core.
+cw_amp_inp vcm vss 3f
+cw_sum_inn sum_inn vss 6f
+cw_out out vss 15f
+cw_amp_bias bias_sum vss 3f
+cbp_out out vss 3.3f  ; bottom plate of the lead capacitor
 .ends summer
