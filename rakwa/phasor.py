@@ -41,10 +41,13 @@ def phase_difference_deg(ap: complex, v_i: complex, buf: complex, v_q: complex) 
     return difference
 
 
-def gain_error_pct(ap: complex, v_i: complex, buf: complex, v_q: complex) -> float:
-    """Gain of the I path over the gain of the Q path, minus one, in percent."""
-    i_gain = abs(_ratio(ap, v_i, "ap"))
-    q_gain = abs(_ratio(buf, v_q, "buf"))
+def gain_error_pct(i_out: complex, v_i: complex, q_out: complex, v_q: complex) -> float:
+    """Gain of the I path over the gain of the Q path, minus one, in percent.
+
+    i_out and q_out are the path outputs for the sources v_i and v_q.
+    """
+    i_gain = abs(_ratio(i_out, v_i, "I path output"))
+    q_gain = abs(_ratio(q_out, v_q, "Q path output"))
     if q_gain == 0:
         raise ValueError("Q path gain is zero")
     return (i_gain / q_gain - 1.0) * 100.0

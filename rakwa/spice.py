@@ -1,12 +1,14 @@
 import math
 import re
 import subprocess
+import threading
 from collections.abc import Iterable
 from pathlib import Path
 
 import numpy as np
 
 LOG_NAME = "ngspice.log"
+STDERR_MARKER = "\n* stderr\n"
 
 # Log lines that mean a run cannot be trusted, even when ngspice exits with 0
 ERROR_PATTERNS: dict[str, re.Pattern[str]] = {
@@ -57,11 +59,16 @@ def check_log(text: str) -> None:
 
 
 def run(deck: Path, folder: Path, timeout_count: int | None = None) -> str:
-    """Run `ngspice -b deck` in folder, keep the output in folder/ngspice.log and return it.
+    """Run `ngspice -b deck` in folder, keep the output in folder/ngspice.log and return stdout.
 
-    timeout_count limits the number of output lines. ngspice is stopped and
-    the run fails once it writes more, which catches a run that loops on
-    warnings. There is no wall-clock limit.
+    stdout and stderr are read apart, because ngspice writes its notes to
+    stderr unbuffered while stdout is written in blocks, so one shared pipe
+    can split a printed figure. The log holds stdout, then stderr after a
+    marker line. Both are checked for errors, and figures come from stdout.
+
+    timeout_count limits the number of output lines of both streams. ngspice
+    is stopped and the run fails once it writes more, which catches a run
+    that loops on warnings. There is no wall-clock limit.
     """
     deck = Path(deck).resolve()
     folder = Path(folder)
@@ -72,41 +79,52 @@ def run(deck: Path, folder: Path, timeout_count: int | None = None) -> str:
     if timeout_count is not None and timeout_count < 1:
         raise ValueError(f"timeout_count must be positive, got {timeout_count!r}")
 
-    lines: list[str] = []
-    runaway = False
     try:
         process = subprocess.Popen(
             ["ngspice", "-b", str(deck)],
             cwd=folder,
             stdin=subprocess.DEVNULL,
             stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
+            stderr=subprocess.PIPE,
             text=True,
             errors="replace",
         )
     except OSError as error:
         raise SimulationError(f"cannot start ngspice: {error}") from error
 
-    with process:
-        assert process.stdout is not None
-        for line in process.stdout:
+    out_lines: list[str] = []
+    err_lines: list[str] = []
+    runaway = threading.Event()
+
+    def collect(stream, lines):
+        for line in stream:
             lines.append(line)
-            if timeout_count is not None and len(lines) > timeout_count:
-                runaway = True
-                process.kill()
+            if timeout_count is not None and len(out_lines) + len(err_lines) > timeout_count:
+                if not runaway.is_set():
+                    runaway.set()
+                    process.kill()
                 break
+
+    with process:
+        assert process.stdout is not None and process.stderr is not None
+        reader = threading.Thread(target=collect, args=(process.stderr, err_lines))
+        reader.start()
+        collect(process.stdout, out_lines)
+        reader.join()
         returncode = process.wait()
 
-    text = "".join(lines)
-    (folder / LOG_NAME).write_text(text)
+    text = "".join(out_lines)
+    errors = "".join(err_lines)
+    (folder / LOG_NAME).write_text(text + STDERR_MARKER + errors)
 
-    if runaway:
+    if runaway.is_set():
         raise SimulationError(f"ngspice wrote more than {timeout_count} lines and was stopped")
     if returncode != 0:
-        first = first_error(text)
+        first = first_error(errors) or first_error(text)
         detail = f": {first}" if first else ""
         raise SimulationError(f"ngspice exited with {returncode}{detail}, see {folder / LOG_NAME}")
     check_log(text)
+    check_log(errors)
     return text
 
 

@@ -35,7 +35,8 @@ class PathResponse:
         return {
             "phase_deg": phasor.phase_difference_deg(self.ap[k], self.v_i[k], self.buf[k], self.v_q[k]),
             "irr_db": phasor.irr_db(h_i, h_q),
-            "gain_error_pct": phasor.gain_error_pct(self.ap[k], self.v_i[k], self.buf[k], self.v_q[k]),
+            # Whole paths, so that the summer's input weights count
+            "gain_error_pct": phasor.gain_error_pct(self.out_i[k], self.v_i[k], self.out_q[k], self.v_q[k]),
         }
 
 

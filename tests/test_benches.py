@@ -85,15 +85,17 @@ def write_table(path, scale_name, scale, vectors):
     path.write_text("\n".join(lines) + "\n")
 
 
-def ideal_response(folder, tag, x_scale, gain_error=0.0):
-    """All-pass with x = x_scale at 1 MHz, buffer -1, summer -(ap + buf)."""
+def ideal_response(folder, tag, x_scale, gain_error=0.0, ap_weight=1.0, buf_weight=1.0):
+    """All-pass with x = x_scale at 1 MHz, buffer -1, summer -(ap_weight ap + buf_weight buf)."""
     freq = np.linspace(trim.SWEEP_LOW, trim.SWEEP_HIGH, trim.SWEEP_POINTS)
     x = x_scale * freq / bench.FREQ
     ap = (1 + gain_error) * (1 - 1j * x) / (1 + 1j * x)
     buf = -np.ones_like(ap)
     one = np.ones_like(ap)
-    write_table(folder / f"{tag}_i.txt", "frequency", freq, [("vi", one), ("ap", ap), ("outv", -ap)])
-    write_table(folder / f"{tag}_q.txt", "frequency", freq, [("vq", one), ("buf", buf), ("outv", -buf)])
+    write_table(folder / f"{tag}_i.txt", "frequency", freq,
+                [("vi", one), ("ap", ap), ("outv", -ap_weight * ap)])
+    write_table(folder / f"{tag}_q.txt", "frequency", freq,
+                [("vq", one), ("buf", buf), ("outv", -buf_weight * buf)])
 
 
 def test_search_picks_the_code_nearest_quadrature(tmp_path):
@@ -118,6 +120,17 @@ def test_response_figures_of_an_ideal_shifter(tmp_path):
     assert figures["gain_error_pct"] == pytest.approx(1.0, abs=1e-6)
     # IRR = 4/e^2 with the phase exact
     assert figures["irr_db"] == pytest.approx(10 * math.log10(4 / 0.01 ** 2), abs=0.05)
+
+
+@pytest.mark.parametrize("ap_weight, buf_weight, expected", [(1.0, 1.012, -1.186), (1.012, 1.0, 1.2)])
+def test_gain_error_counts_unequal_summer_weights(tmp_path, ap_weight, buf_weight, expected):
+    # Matched shifter outputs, so only the summer's input weights differ
+    ideal_response(tmp_path, "run_7", 1.0, ap_weight=ap_weight, buf_weight=buf_weight)
+    figures = trim.read_response(tmp_path, "run_7").figures()
+    assert figures["gain_error_pct"] == pytest.approx(expected, abs=1e-3)
+    assert figures["phase_deg"] == pytest.approx(90.0, abs=1e-6)
+    ratio = ap_weight / buf_weight
+    assert figures["irr_db"] == pytest.approx(20 * math.log10(abs((ratio + 1) / (ratio - 1))), abs=1e-6)
 
 
 def test_missing_code_table_raises(tmp_path):
@@ -210,7 +223,7 @@ def device_lines(text):
     lines = []
     for line in text.splitlines():
         line = line.split(";")[0].strip()
-        if re.match(r"^x(r[pqs]\d+|cl) ", line):
+        if re.match(r"^(x(r[pqs]\d+|cl)|cw_(amp_\w+|sum_inn|out)|cbp_out) ", line):
             lines.append(re.sub(r"\b(vss|0)\b", "ground", line))
     return sorted(lines)
 
@@ -218,7 +231,7 @@ def device_lines(text):
 def test_stability_summer_matches_the_summer_block():
     block = (ROOT / "design" / "summer.sp").read_text()
     deck = (ROOT / "benches" / "stability.sp").read_text()
-    assert len(device_lines(block)) == 31
+    assert len(device_lines(block)) == 36
     assert device_lines(deck) == device_lines(block)
 
 

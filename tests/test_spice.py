@@ -1,4 +1,5 @@
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -7,6 +8,7 @@ import pytest
 from rakwa.spice import (
     ERROR_PATTERNS,
     LOG_NAME,
+    STDERR_MARKER,
     MissingFigure,
     SimulationError,
     check_log,
@@ -257,7 +259,7 @@ def test_clean_logs_pass(log):
 
 def test_run_clean_deck(tmp_path):
     text = run(CASES / "allpass_ac.cir", tmp_path)
-    assert (tmp_path / LOG_NAME).read_text() == text
+    assert (tmp_path / LOG_NAME).read_text().startswith(text + STDERR_MARKER)
     assert figure(text, "buf_mag") == pytest.approx(0.5 / 1.1, rel=1e-6)
 
     # Same output as the committed case
@@ -283,7 +285,41 @@ def test_run_exit_code(tmp_path):
 def test_run_line_count_limit(tmp_path):
     with pytest.raises(SimulationError, match="lines"):
         run(CASES / "allpass_ac.cir", tmp_path, timeout_count=3)
-    assert len((tmp_path / LOG_NAME).read_text().splitlines()) <= 4
+    out, errors = (tmp_path / LOG_NAME).read_text().split(STDERR_MARKER)
+    assert len(out.splitlines()) + len(errors.splitlines()) <= 4
+
+
+def fake_ngspice(folder, script):
+    """A stand-in ngspice on PATH that writes script's output, for stream tests."""
+    binary = folder / "bin"
+    binary.mkdir()
+    program = binary / "ngspice"
+    program.write_text("#!/bin/sh\n" + script)
+    program.chmod(0o755)
+    return f"{binary}{os.pathsep}{os.environ['PATH']}"
+
+
+def test_run_keeps_a_figure_whole_when_stderr_cuts_its_line(tmp_path, monkeypatch):
+    # stdout is written in blocks, so a note on stderr can fall inside a printed line
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, (
+        "printf 'sense_search = 0.0001' \n"
+        "printf 'Note: Starting dynamic gmin stepping\\n' >&2\n"
+        "printf '11026\\nsense_run = 2.5e-4\\n'\n")))
+    deck = tmp_path / "deck.cir"
+    deck.write_text("* stand-in\n")
+    text = run(deck, tmp_path)
+    assert figures(text, ["sense_search", "sense_run"]) == {"sense_search": 0.000111026, "sense_run": 2.5e-4}
+    assert "Note: Starting" in (tmp_path / LOG_NAME).read_text().split(STDERR_MARKER)[1]
+
+
+def test_run_fails_on_an_error_written_to_stderr(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, (
+        "printf 'value = 1\\n'\n"
+        "printf 'Error: singular matrix\\n' >&2\n")))
+    deck = tmp_path / "deck.cir"
+    deck.write_text("* stand-in\n")
+    with pytest.raises(SimulationError, match="singular matrix"):
+        run(deck, tmp_path)
 
 
 def test_run_missing_deck_or_folder(tmp_path):
