@@ -23,7 +23,12 @@ xdut cm inn out bias vdd 0 opamp
 cload out 0 2p
 rload out ref 100k
 rfeedback out ref 100k
-cwire out 0 5f  ; wire load
+
+* PIN WIRE LOADS, as the summer places them
+cw_amp_inp cm 0 3f
+cw_amp_inn inn 0 6f
+cw_out out 0 15f
+cw_amp_bias bias 0 3f
 
 .control
 * A failed operating point leaves offset at 1 V.

@@ -43,7 +43,7 @@ iprobe_buf 0 buf_amp dc 0 ac 0
 
 * SUMMER, OPENED AT ITS AMPLIFIER OUTPUT
 * Device for device the summer subcircuit, whose amplifier output is internal.
-* The test suite compares these lines with the summer block.
+* The test suite compares these lines, wire loads included, with the summer block.
 xsum_amp vcm sum_inn sum_amp bias_sum vdd 0 opamp
 vprobe_sum out sum_amp dc 0 ac 0
 iprobe_sum 0 sum_amp dc 0 ac 0
@@ -77,9 +77,12 @@ xrs7 rs6 rs7 0 rppd w=1u l=38.65u b=0
 xrs8 rs7 rs8 0 rppd w=1u l=38.65u b=0
 xrs9 rs8 rs9 0 rppd w=1u l=38.65u b=0
 xrs10 rs9 out 0 rppd w=1u l=38.65u b=0
-xcl out sum_inn cap_cmim w=14u l=14u
-cw_sum_inn sum_inn 0 3f
-cw_out out 0 10f
+xcl sum_inn out cap_cmim w=14u l=14u
+cw_amp_inp vcm 0 3f
+cw_sum_inn sum_inn 0 6f
+cw_out out 0 15f
+cw_amp_bias bias_sum 0 3f
+cbp_out out 0 3.3f  ; bottom plate of the lead capacitor
 
 * NEXT STAGE
 cload out 0 2p

@@ -28,10 +28,4 @@ xmout out x vss vss sg13_lv_nmos w=12u l=1u ng=2 as=4.08p ad=2.04p ps=25.36u pd=
 xrz x zc vss rppd w=0.5u l=9u  ; about 4.8 kohm, zero near the output pole
 xcc zc out cap_cmim w=27u l=27u  ; 1.1 pF, sets GBW
 
-* WIRE LOAD
-cwinp inp vss 3f  ; wire load
-cwinn inn vss 3f  ; wire load
-cwout out vss 5f  ; wire load
-cwbias bias vss 3f  ; wire load
-
 .ends opamp
