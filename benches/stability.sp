@@ -1,5 +1,4 @@
 * Rakwa loop gain of each op-amp in place, by Tian's method
-.include design/core.sp
 
 * Each loop is broken at its op-amp output by a probe pair: vprobe_* (series,
 * positive side on the network) and iprobe_* (into the op-amp side). With the

@@ -3,11 +3,10 @@
 .param odd_length=2.46u
 
 * FIXED PART
-* The fixed part is sized so that code 13 gives 1.92 pF at tt and 27 C, leaving about
-* 80 fF for R1, the op-amp input and wiring (18 fF of it marked in the core) to make
-* 2.00 pF on the node. Coarse moves are
-* made by adding or removing fixed units (31.4 fF each) and fine ones with odd_length
-* (6.9 fF per um).
+* Sized on the extracted core so that tt trims to code 13 at 27 C. The drawn bank and
+* its wiring add about 90 fF at code 13, and R1, the op-amp input and the core's wiring
+* add more on the node. Coarse moves are made by adding or removing fixed units
+* (31.4 fF each) and fine ones with odd_length (6.9 fF per um).
 XCfixed1 top vss cap_cmim w={unit_side} l={unit_side} $ same unit as the bits
 XCfixed2 top vss cap_cmim w={unit_side} l={unit_side} $ same unit as the bits
 XCfixed3 top vss cap_cmim w={unit_side} l={unit_side} $ same unit as the bits
@@ -53,8 +52,6 @@ XCfixed42 top vss cap_cmim w={unit_side} l={unit_side} $ same unit as the bits
 XCfixed43 top vss cap_cmim w={unit_side} l={unit_side} $ same unit as the bits
 XCfixed44 top vss cap_cmim w={unit_side} l={unit_side} $ same unit as the bits
 XCfixed45 top vss cap_cmim w={unit_side} l={unit_side} $ same unit as the bits
-XCfixed46 top vss cap_cmim w={unit_side} l={unit_side} $ same unit as the bits
-XCfixed47 top vss cap_cmim w={unit_side} l={unit_side} $ same unit as the bits
 XCodd top vss cap_cmim w={unit_side} l={odd_length} $ remainder below one unit
 
 * SWITCHED BITS

@@ -51,11 +51,11 @@ xca7 ap_inn in_i cap_cmim w=7.07u l=7.07u
 xca8 ap_inn in_i cap_cmim w=7.07u l=7.07u
 xca9 ap_inn in_i cap_cmim w=7.07u l=7.07u
 xca10 ap_inn in_i cap_cmim w=7.07u l=7.07u
-* Cn is the capacitance that ap_inn drives to AC ground, about 40 fF. The
+* Cn is the capacitance that ap_inn drives to AC ground, about 47 fF. The
 * op-amp's input capacitance is mostly bootstrapped here, because both inputs
 * follow V+, so Cn is far below the 0.38 pF that the op-amp shows differentially.
-* The size comes from a scan of the trim bench's gain error at tt.
-xcan ap_inn in_i cap_cmim w=5u l=5u  ; Cn, 39 fF
+* The size comes from a scan of the trim bench's gain error at tt on the extracted core.
+xcan ap_inn in_i cap_cmim w=5.5u l=5.5u  ; Cn, 47 fF
 
 * BUFFER INPUT RESISTOR RIN
 * The same units as Ra plus a short segment. With the 1 kohm source in front,
@@ -105,7 +105,7 @@ xci7 buf_inn in_q cap_cmim w=7.07u l=7.07u
 xci8 buf_inn in_q cap_cmim w=7.07u l=7.07u
 xci9 buf_inn in_q cap_cmim w=7.07u l=7.07u
 xci10 buf_inn in_q cap_cmim w=7.07u l=7.07u
-xcin buf_inn in_q cap_cmim w=5u l=5u  ; Cn, as in the all-pass
+xcin buf_inn in_q cap_cmim w=5.5u l=5.5u  ; Cn, as in the all-pass
 
 * WIRE LOADS
 cw_in_i in_i vss 5f
@@ -117,10 +117,10 @@ cw_buf_out buf_out vss 5f
 
 * BOTTOM PLATES
 * Metal5 to substrate, 7 aF/um2 and 27 aF/um over the plate, which is 0.6 um
-* larger than the MIM on each side: 1.37 fF for a 7.07 um unit and 0.94 fF for
-* the 5 um Cn part.
-cbp_in_i in_i vss 14.7f
+* larger than the MIM on each side: 1.37 fF for a 7.07 um unit and 1.0 fF for
+* the 5.5 um Cn part.
+cbp_in_i in_i vss 14.8f
 cbp_ap_out ap_out vss 13.7f
-cbp_in_q in_q vss 14.7f
+cbp_in_q in_q vss 14.8f
 cbp_buf_out buf_out vss 13.7f
 .ends feedback

@@ -15,11 +15,13 @@ xmin2 mir inn tail tail sg13_lv_pmos w=128u l=1u ng=16 as=24.48p ad=21.76p ps=15
 * The NMOS output resistance is poor at 0.3 V drain voltage, so each mirror
 * device is split into a narrow bottom device in triode and a wide top device.
 * The bottom device degenerates the top one and raises rout about four times.
-* At ff, 85 C the top device of xmact sits close to saturation edge.
-xmmirb mirs mir vss vss sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; triode degeneration
-xmmirt mir mir mirs vss sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u  ; 8x bottom W/L
-xmactb xs mir vss vss sg13_lv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; matches xmmirb
-xmactt x mir xs vss sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u  ; matches xmmirt
+* At ff, 85 C the top device of xmact sits close to saturation edge. The fingers
+* are those of the layout (1.25 um bottom, 5 um top), because narrow bottom fingers
+* shift the mirror's balance and with it the op-amp's offset.
+xmmirb mirs mir vss vss sg13_lv_nmos w=5u l=2u ng=4 as=1.325p ad=0.95p ps=9.62u pd=6.52u  ; triode degeneration
+xmmirt mir mir mirs vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  ; 8x bottom W/L
+xmactb xs mir vss vss sg13_lv_nmos w=5u l=2u ng=4 as=1.325p ad=0.95p ps=9.62u pd=6.52u  ; matches xmmirb
+xmactt x mir xs vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  ; matches xmmirt
 
 * OUTPUT STAGE
 xmout out x vss vss sg13_lv_nmos w=12u l=1u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u  ; Vgs keeps xmactt saturated

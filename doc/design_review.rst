@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. The faults that they could show, and what was done about each, are below. No limit of the specification was eased.
+The plan was reviewed before design work by reviewers who had no part in it. The first landing (schematic, every block built) was reviewed the same way, with the netlists read against the kit's extraction rules and the corners rerun at a few crossings. The faults that they could show, and what was done about each, are below (DR9 onward from the first landing). No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -52,3 +52,28 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - low
      - 85 C is the worst end (R1C1 +1.12 %).
      - irr_temperature at -40 and 85 C.
+   * - DR9
+     - At fast MOS with wcs MIM and rppd, 1.08 V and 85 C, the trim picks code 3 and 28 off bank switches leak. The gain error moved from +0.25 % at 27 C to -0.77 % at 85 C, so mismatch could take it past 1 %.
+     - high
+     - Each unit switch is a series pair of sg13_lv_nmos with an sg13_lv_pmos that holds the middle node at vdd while off, which cuts the bottom-plate device off. Leakage loss at code 0, ff and 85 C fell from 16.8 to 0.03 mrad, with the on-resistance cost at ss, -40 C, 1.08 V unchanged (0.26 mrad at code 31).
+     - The bank deck (benches/cap_bank.sp) at every corner in `signoff run`, and the trim bench at the crossing ff_wcs in `make crossings` (doc/results/crossings.md).
+   * - DR10
+     - In a Python without numpy, `make typ` stopped with ModuleNotFoundError.
+     - medium
+     - Every make target that runs Python installs requirements.txt (the versions that .ci/run pins) when numpy or pytest is missing.
+     - make typ and make pytest from fresh virtual environments (doc/notes/python-packages.md).
+   * - DR11
+     - Every MIM at ap_inn had its Metal5 bottom plate there, about 29 fF against a Cn of 39 fF, worth 0.15 to 0.36 % of gain.
+     - medium
+     - Top plates face ap_inn and buf_inn in both networks and on the summing node, and the bottom-plate capacitance is marked on the driven nodes. Cn is sized again from the core's extraction.
+     - The trim bench's gain_error_pct and flatness_db at every corner.
+   * - DR12
+     - The gain figure was taken at ap_out and buf_out, so the summer's input weights were never seen. A 1.2 % error there read 0.02 %.
+     - medium
+     - gain_error_pct is taken from out over V_I against out over V_Q. It showed that the old figure also left out the vcm ripple that the output load returns, 0.18 % at tt.
+     - The measurement test with unequal summer weights (tests/test_benches.py), and gain_mismatch over 30 samples in `signoff run`.
+   * - DR13
+     - LVS refuses the ideal wire-load capacitors that the op-amp, the bank and the core carried.
+     - medium
+     - The op-amp and the bank carry no loads, the core's came out when it was drawn, and the summer's op-amp keeps its pin loads at the summer's level.
+     - LVS of the core in `signoff run signoff/core.toml`, and the test that compares the stability bench's summer with the summer block.

@@ -1,12 +1,19 @@
 import os
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Levels above the leaf blocks; the leaves come from the sign-off netlist.
-UPPER_LEVELS = ["design/core.sp", "design/summer.sp", "design/rakwa.sp"]
+# Blocks that a configuration may leave out of its netlist. The drawn core's own
+# configuration lists the core alone, so the bench brings the schematics around it.
+BLOCKS = ["core", "bias_tree", "opamp", "cap_bank", "feedback"]
+
+# Levels above the blocks, never drawn
+UPPER_LEVELS = ["design/summer.sp", "design/rakwa.sp"]
+
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 VCM = 0.35
 SOURCE_OHM = 1e3
@@ -67,11 +74,21 @@ def code_bits(code: int, bits: int = BITS) -> list[int]:
     return [(code >> bit) & 1 for bit in range(bits)]
 
 
+def missing_blocks(netlist: Path) -> list[str]:
+    """Blocks that the sign-off netlist does not define, in BLOCKS order."""
+    defined = {name.lower() for name in SUBCKT.findall(Path(netlist).read_text())}
+    return [block for block in BLOCKS if block not in defined]
+
+
 def circuit(corner: Corner, title: str) -> str:
     """Title, models, netlists, the instance and its loads; sources are added by each bench."""
+    schematics = missing_blocks(corner.netlist)
     lines = [f"* {title}",
              f".include {corner.header}",
              f".include {corner.netlist}"]
+    if schematics:
+        lines.append("* Blocks from their schematics: " + ", ".join(schematics))
+    lines += [f".include {ROOT / 'design' / (block + '.sp')}" for block in schematics]
     lines += [f".include {ROOT / path}" for path in UPPER_LEVELS]
     lines += [
         f".options {spice_options()}",

@@ -149,8 +149,14 @@ def test_response_without_a_1mhz_point_raises(tmp_path):
         trim.read_response(tmp_path, "x").figures()
 
 
+def netlist_of(folder, *blocks):
+    path = folder / "n"
+    path.write_text("".join(f".subckt {block} a b\n.ends {block}\n" for block in blocks))
+    return path
+
+
 def test_deck_searches_every_code_at_27_and_measures_at_the_run_temperature(tmp_path):
-    corner = bench.Corner("ss", 1.08, -40.0, tmp_path / "h", tmp_path / "n", tmp_path, "1")
+    corner = bench.Corner("ss", 1.08, -40.0, tmp_path / "h", netlist_of(tmp_path, *bench.BLOCKS), tmp_path, "1")
     text = trim.deck(corner)
     assert text.count("_i.txt") == 64
     assert text.index("option temp = 27") < text.index("option temp = -40")
@@ -158,8 +164,28 @@ def test_deck_searches_every_code_at_27_and_measures_at_the_run_temperature(tmp_
 
 
 def test_deck_at_27_measures_on_the_search(tmp_path):
-    corner = bench.Corner("tt", 1.2, 27.0, tmp_path / "h", tmp_path / "n", tmp_path, "1")
+    corner = bench.Corner("tt", 1.2, 27.0, tmp_path / "h", netlist_of(tmp_path, *bench.BLOCKS), tmp_path, "1")
     assert "run_0_i.txt" not in trim.deck(corner)
+
+
+def included(text):
+    return [Path(line.split(None, 1)[1]).name for line in text.splitlines() if line.startswith(".include")]
+
+
+def test_circuit_brings_only_the_blocks_that_the_netlist_lacks(tmp_path):
+    # The drawn core's configuration lists the core alone
+    corner = bench.Corner("tt", 1.2, 27.0, tmp_path / "h", netlist_of(tmp_path, "CORE"), tmp_path, "1")
+    names = included(bench.circuit(corner, "test"))
+    assert names == ["h", "n", "bias_tree.sp", "opamp.sp", "cap_bank.sp", "feedback.sp", "summer.sp", "rakwa.sp"]
+
+    corner = bench.Corner("tt", 1.2, 27.0, tmp_path / "h", netlist_of(tmp_path, *bench.BLOCKS), tmp_path, "1")
+    assert included(bench.circuit(corner, "test")) == ["h", "n", "summer.sp", "rakwa.sp"]
+
+
+def test_circuit_fails_without_its_netlist(tmp_path):
+    corner = bench.Corner("tt", 1.2, 27.0, tmp_path / "h", tmp_path / "absent", tmp_path, "1")
+    with pytest.raises(FileNotFoundError):
+        bench.circuit(corner, "test")
 
 
 # CHANNEL TONES
