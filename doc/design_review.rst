@@ -15,8 +15,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - DR1
      - ap_inn is not a virtual ground. It follows V+, so its capacitance Cn draws signal current and leaves the all-pass path about 6 % low, for about 30 dB of image rejection and 0.7 to 0.9 dB of ratio slope.
      - high
-     - Ca = Cb + Cn across Ra and Rin, Cb across Rb and Rf, 1 um rppd. In circuit Cn is about 40 fF, because the op-amp's gate capacitance follows V+.
-     - The trim bench's gain_error_pct and flatness_db at every corner. The planted fault ca_without_cn is a listed miss on irr_trimmed (the slip leaves 44.7 dB), and ca_without_cn_flatness fails ratio_flatness.
+     - Ca = Cb + Cn across Ra and Rin, Cb across Rb and Rf, 1 um rppd. In circuit Cn is about 47 fF, because the op-amp's gate capacitance follows V+. It was sized on the extracted core.
+     - The trim bench's gain_error_pct and flatness_db at every corner. The planted fault ca_without_cn is a listed miss on irr_trimmed (the slip leaves 44.3 dB), and ca_without_cn_flatness fails ratio_flatness.
    * - DR2
      - The networks' own capacitance puts a feedback pole near the loop crossover, about 35 degrees of phase margin in place.
      - high
@@ -25,13 +25,13 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - DR3
      - Code 16 was not the typical code, and the bank ran out at ff.
      - medium
-     - The C1 bank is sized for 0.79 to 1.27 of the typical C1 in 1.55 % steps. The typical code is 13 and untrimmed figures are quoted there.
-     - The trim bench prints the code and the codes left to each end. In `signoff run` (schematic) tt picks 13, ss picks 3 and ff picks 28, three codes inside each end.
+     - The C1 bank is sized for 0.79 to 1.27 of the typical C1 in 1.55 % steps. The typical code is 13 and untrimmed figures are quoted there. The fixed part was sized again on the extracted core.
+     - The trim bench prints the code and the codes left to each end. In `signoff run` (extracted core) tt picks 13, ss picks 2 and ff picks 27, so two codes are left below ss and four above ff.
    * - DR4
      - The tail headroom budget took 0.35 V common mode, but the all-pass op-amp's inputs reach 0.41 V.
      - medium
      - tail_margin_mv is taken at 0.41 V, with 70 mV of design margin at ss.
-     - tail_saturation at every corner (93 mV at ss in `signoff run`, schematic).
+     - tail_saturation at every corner (93 mV at ss in `signoff run`, op-amp schematic).
    * - DR5
      - A model built from R1 and the bank alone misses the fixed node capacitance and is 2.5 to 5 degrees off.
      - high for the model row
@@ -55,8 +55,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - DR9
      - At fast MOS with wcs MIM and rppd, 1.08 V and 85 C, the trim picks code 3 and 28 off bank switches leak. The gain error moved from +0.25 % at 27 C to -0.77 % at 85 C, so mismatch could take it past 1 %.
      - high
-     - Each unit switch is a series pair of sg13_lv_nmos with an sg13_lv_pmos that holds the middle node at vdd while off, which cuts the bottom-plate device off. Leakage loss at code 0, ff and 85 C fell from 16.8 to 0.03 mrad, with the on-resistance cost at ss, -40 C, 1.08 V unchanged (0.26 mrad at code 31).
-     - The bank deck (benches/cap_bank.sp) at every corner in `signoff run`, and the trim bench at the crossing ff_wcs in `make crossings` (doc/results/crossings.md).
+     - Each unit switch is a series pair of sg13_lv_nmos with an sg13_lv_pmos that holds the middle node at vdd while off, which cuts the bottom-plate device off. Leakage loss at code 0, ff and 85 C fell from 16.8 to 0.05 mrad, with the on-resistance cost at ss, -40 C, 1.08 V unchanged (0.26 mrad at code 31). Each unit has its own switch under its plate, so the drawn bottom nodes carry 1.9 fF.
+     - The bank deck (benches/cap_bank.sp, figures in doc/notes/bank-switch-leakage.md) in `make corners` and `make crossings`, and the trim bench at the crossing ff_wcs in `make crossings` (doc/results/crossings.md). No row uses the bank deck, so `signoff run` does not run it.
    * - DR10
      - In a Python without numpy, `make typ` stopped with ModuleNotFoundError.
      - medium

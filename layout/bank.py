@@ -5,11 +5,10 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import Drawing
+from draw import standalone
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCHEMATIC = os.path.join(ROOT, "design", "cap_bank.sp")
-OUTPUT = os.path.join(ROOT, "build", "layout", "cap_bank.gds")
 
 
 def parameter(name):
@@ -248,16 +247,9 @@ def draw(drawing, labels=False):
     pins["vss"] = ("Metal3", pya.DBox(x - PAD_WIDTH / 2, SOUTH, x + PAD_WIDTH / 2, SOUTH + PAD_LENGTH))
 
     # PADS
-    for name, (layer, box) in pins.items():
-        drawing.box(cell, layer, box.left, box.bottom, box.right, box.top)
-        if labels:
-            drawing.label(cell, layer, name, box.center().x, box.center().y)
+    drawing.pads(cell, pins, labels)
     return cell, pins
 
 
 if __name__ == "__main__":
-    drawing = Drawing()
-    cell, pins = draw(drawing, labels=True)
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    drawing.write(cell, OUTPUT)
-    print(f"cap_bank {cell.dbbox().width():.2f} x {cell.dbbox().height():.2f} um written to {OUTPUT}")
+    standalone(draw, "cap_bank")

@@ -1,3 +1,5 @@
+import os
+
 import pya
 
 LIBRARY = "SG13_dev"
@@ -15,6 +17,7 @@ LABELS = {
     "Metal5": (67, 25), "TopMetal1": (126, 25),
 }
 STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+OUTPUT = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "build", "layout")
 
 
 class Drawing:
@@ -74,5 +77,23 @@ class Drawing:
         """A port label on a metal's text layer, which LVS reads as the net's name."""
         parent.shapes(self.layout.layer(*LABELS[layer])).insert(pya.DText(name, pya.DTrans(x, y)))
 
+    def pads(self, parent, pins, labels):
+        """Each pin's pad, and its port label when the cell stands alone."""
+        for name, (layer, box) in pins.items():
+            self.box(parent, layer, box.left, box.bottom, box.right, box.top)
+            if labels:
+                self.label(parent, layer, name, box.center().x, box.center().y)
+
     def write(self, top, path):
         self.layout.write(path)
+
+
+def standalone(draw, name):
+    """Draws one block as its own top cell, with port labels, into build/layout/NAME.gds."""
+    drawing = Drawing()
+    cell, _ = draw(drawing, labels=True)
+    os.makedirs(OUTPUT, exist_ok=True)
+    path = os.path.join(OUTPUT, f"{name}.gds")
+    drawing.write(cell, path)
+    box = cell.dbbox()
+    print(f"{name} {box.width():.2f} x {box.height():.2f} um written to {path}")

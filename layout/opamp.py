@@ -234,17 +234,10 @@ def draw(drawing, labels=False):
         "vdd": ("Metal3", pya.DBox(1.65, 40.4, 2.35, top_edge)),
         "vss": ("Metal3", pya.DBox(1.65, 0, 2.35, rail + 0.7)),
     }
-    for name, (metal, box) in pads.items():
-        drawing.box(cell, metal, box.left, box.bottom, box.right, box.top)
-        if labels:
-            drawing.label(cell, metal, name, box.center().x, box.center().y)
-        pins[name] = (metal, box)
+    drawing.pads(cell, pads, labels)
+    pins.update(pads)
     return cell, pins
 
 
 if __name__ == "__main__":
-    drawing = common.Drawing()
-    top, _ = draw(drawing, labels=True)
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    os.makedirs(os.path.join(root, "build", "layout"), exist_ok=True)
-    drawing.write(top, os.path.join(root, "build", "layout", "opamp.gds"))
+    common.standalone(draw, "opamp")

@@ -5,7 +5,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import pya
 
-from draw import Drawing
+from draw import standalone
 
 UNITS = 8
 PITCH = 1.84                # um between unit origins, for the 0.42 um SalBlock space
@@ -59,15 +59,9 @@ def draw(drawing, labels=False):
         pins[name] = ("Metal2", pya.DBox(centre - 0.3, -1.6, centre + 0.3, sum(BOTTOM_PAD) / 2 + 0.1))
     left_bar = xs[0] - 1.2
     pins["vss"] = ("Metal1", pya.DBox(left_bar, -2.6, left_bar + 1.0, -1.6))
-    for name, (layer, box) in pins.items():
-        drawing.box(cell, layer, box.left, box.bottom, box.right, box.top)
-        if labels:
-            drawing.label(cell, layer, name, box.center().x, box.center().y)
+    drawing.pads(cell, pins, labels)
     return cell, pins
 
 
 if __name__ == "__main__":
-    drawing = Drawing()
-    cell, _ = draw(drawing, labels=True)
-    os.makedirs("build/layout", exist_ok=True)
-    drawing.write(cell, "build/layout/r1.gds")
+    standalone(draw, "r1")

@@ -7,20 +7,20 @@ Each off bit of the first bank left its bottom plate on the drain of one sg13_lv
 
 ## Loss and on-resistance cost
 
-The bank deck (`benches/cap_bank.sp`, bank alone on the schematic, top at 0.35 V) splits the loss angle Re Y / Im Y at 1 MHz into a leakage part, which falls as 1/f, and an on-resistance part, which rises as f, from runs at 0.5 and 2 MHz. Figures are in mrad, from `signoff sim signoff/rakwa.toml bank` at tt, ss and ff and `signoff sim crossings/rakwa.toml bank` at ff_wcs and ss_bcs. The first bank's figures come from the same deck run on a scratch copy of that bank.
+The bank deck (`benches/cap_bank.sp`, bank alone on its schematic, top at 0.35 V) splits the loss angle Re Y / Im Y at 1 MHz into a leakage part, which falls as 1/f, and an on-resistance part, which rises as f, from runs at 0.5 and 2 MHz. Figures are in mrad, from `make corners` (tt, ss, ff) and `make crossings` (doc/results). The first bank's figures come from the same deck run on a scratch copy of that bank.
 
 | Corner | Part | Code 0 | Code 13 | Code 28 | Code 31 |
 |---|---|---|---|---|---|
 | ff, 85 C, 1.32 V, first bank | leakage | 16.75 | 7.70 | 1.04 | 0.006 |
-| ff, 85 C, 1.32 V | leakage | 0.027 | 0.015 | 0.008 | 0.006 |
+| ff, 85 C, 1.32 V | leakage | 0.052 | 0.027 | 0.008 | 0.006 |
 | ff_wcs (ff MOS, wcs passives), 85 C, 1.08 V, first bank | leakage | 13.88 | 6.37 | 0.86 | 0.005 |
-| ff_wcs (ff MOS, wcs passives), 85 C, 1.08 V | leakage | 0.022 | 0.012 | 0.006 | 0.005 |
+| ff_wcs (ff MOS, wcs passives), 85 C, 1.08 V | leakage | 0.042 | 0.022 | 0.007 | 0.005 |
 | ss, -40 C, 1.08 V, first bank | on-resistance | 0.000 | 0.143 | 0.248 | 0.264 |
-| ss, -40 C, 1.08 V | on-resistance | 0.000 | 0.140 | 0.242 | 0.258 |
-| ss_bcs (ss MOS, bcs passives), -40 C, 1.08 V | on-resistance | 0.000 | 0.115 | 0.199 | 0.212 |
+| ss, -40 C, 1.08 V | on-resistance | 0.000 | 0.145 | 0.249 | 0.265 |
+| ss_hot (ss MOS), 85 C, 1.08 V | on-resistance | 0.000 | 0.168 | 0.289 | 0.307 |
 
-A loss angle of d costs about d of all-pass gain at x = 1 and no phase to first order, so 0.26 mrad is 0.026 % of gain. The new bank adds 5 fF of off residual at code 13 (its wider series device), which the odd unit gave back (3.18 to 2.46 um). The step is 30.8 fF at tt.
+A loss angle of d costs about d of all-pass gain at x = 1 and no phase to first order, so 0.31 mrad is 0.031 % of gain. Each unit now has its own bottom-plate node and switch, drawn under its plate, so the drawn bank's bottom nodes carry 1.9 fF each and its step is within 1.2 % of the schematic's (30.4 against 30.8 fF at tt). A bus joining the spread units of a bit had put up to 120 fF on a bottom node, which sits in series with the bit's units and shrank the span.
 
 ## At the crossing
 
-The trim bench at ff_wcs (`signoff sim crossings/rakwa.toml trim`, schematic) now picks code 3 and gives a gain error of +0.18 % at 27 C and +0.19 % at 85 C, with 39.8 dB of image rejection at 85 C. The figures are on whole paths, so they sit about 0.18 % lower than the figure used before (`doc/notes/gain-from-whole-paths.md`). What is left at 85 C is the R1C1 drift of the code set at 27 C (88.79 degrees), not leakage.
+The trim bench at ff_wcs (`make crossings`, extracted core) picks code 2 and gives a gain error of +0.38 % at 27 C and +0.41 % at 85 C, with 44.9 dB of image rejection at 85 C. Before the repair the gain error moved by 1.0 % between the same two temperatures, and now it moves by 0.02 %. What is left at 85 C is the R1C1 drift of the code set at 27 C (89.36 degrees), not leakage.
