@@ -23,7 +23,7 @@ def search_deck(corner: bench.Corner) -> str:
         f"vsq sq 0 dc {bench.VCM:g} ac 0",
         "ibias vdd ibias dc 5u",
     ] + trim.trim_sources(corner.vdd, bench.TYPICAL_CODE)
-    control = [".control", "set wr_vecnames", "set wr_singlescale"]
+    control = [".control"] + trim.SEARCH_SETUP
     control += trim.search_lines(corner.vdd)
     control += ["quit 0", ".endc", ".end"]
     return text + "\n".join(sources) + "\n" + "\n".join(control) + "\n"

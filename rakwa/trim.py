@@ -75,6 +75,18 @@ def ac_pair(tag: str, analysis: str) -> list[str]:
     ]
 
 
+# The search keeps only the vectors that it writes, because ngspice holds every AC
+# run in memory: 1.6 GB for the 64 runs at 27 C on the extracted core, without this.
+# Every AC recomputes the operating point, and source stepping reaches it about twice
+# as fast as gmin stepping here, with the same tables to within reltol.
+SEARCH_SETUP = [
+    "set wr_vecnames",
+    "set wr_singlescale",
+    "save si sq xdut.ap_out xdut.buf_out out vsense#branch",
+    "option gminsteps=0",
+]
+
+
 def search_lines(vdd: float) -> list[str]:
     lines = [f"option temp = {bench.TRIM_TEMP:g}",
              "op",
@@ -103,7 +115,7 @@ def deck(corner: bench.Corner) -> str:
         f"vsq sq 0 dc {bench.VCM:g} ac 0",
         "ibias vdd ibias dc 5u",
     ] + trim_sources(vdd, bench.TYPICAL_CODE)
-    control = [".control", "set wr_vecnames", "set wr_singlescale"]
+    control = [".control"] + SEARCH_SETUP
     control += search_lines(vdd)
     control += [f"option temp = {corner.temp:g}",
                 "op",

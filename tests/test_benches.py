@@ -163,6 +163,15 @@ def test_deck_searches_every_code_at_27_and_measures_at_the_run_temperature(tmp_
     assert "wrdata search_31_q.txt" in text and "wrdata run_31_q.txt" in text
 
 
+def test_search_saves_every_vector_that_it_reads(tmp_path):
+    corner = bench.Corner("ss", 1.08, -40.0, tmp_path / "h", netlist_of(tmp_path, *bench.BLOCKS), tmp_path, "1")
+    text = trim.deck(corner)
+    saved = set(next(line for line in text.splitlines() if line.startswith("save ")).split()[1:])
+    read = set(re.findall(r"\bv\(([^)]+)\)", text)) | {f"{name}#branch" for name in re.findall(r"\bi\(([^)]+)\)", text)}
+    assert read and read <= saved
+    assert text.index("save ") < text.index("\nop\n")
+
+
 def test_deck_at_27_measures_on_the_search(tmp_path):
     corner = bench.Corner("tt", 1.2, 27.0, tmp_path / "h", netlist_of(tmp_path, *bench.BLOCKS), tmp_path, "1")
     assert "run_0_i.txt" not in trim.deck(corner)

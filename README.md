@@ -9,44 +9,49 @@ in_q ──1k──▶ inverting buffer: Rin, Rf, op-amp ───────�
 ibias ─────▶ bias tree ──▶ one 5 uA current to each op-amp
 ```
 
-Every block is a hand-written SPICE subcircuit under `design/`. The 100 kohm networks carry MIM capacitors (Ca across the input resistor, Cb across the feedback resistor, Ca = Cb + Cn) so that both paths share one transfer factor and every op-amp keeps its phase margin. The buffer's input resistor counts the 1 kohm source. R1 and every 100 kohm resistor are rppd, chosen for drift (`doc/notes/r1-drift.md`).
+Every block is a hand-written SPICE subcircuit under `design/`. The 100 kohm networks carry MIM capacitors (Ca across the input resistor, Cb across the feedback resistor, Ca = Cb + Cn) so that both paths share one transfer factor and every op-amp keeps its phase margin. Their top plates face the op-amp inputs. The buffer's input resistor counts the 1 kohm source. R1 and every 100 kohm resistor are rppd, chosen for drift (`doc/notes/r1-drift.md`). Each unit of the C1 bank has its own switch, a series pair of NMOS with a PMOS that holds the middle node at vdd while the bit is off, so off bits do not leak onto C1 (`doc/notes/bank-switch-leakage.md`).
+
+The core (both op-amps, R1 and the C1 bank with its switches) is drawn by `layout/core.py` from the kit's PCells, 149.6 by 160.9 um (24,061 um2). It passes the kit's DRC and LVS, and every row runs on its extraction. The feedback networks, the summer and the bias tree stay schematics with estimated wire loads. `doc/layout.md` gives the floorplan and the matching.
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet), from `signoff run signoff/rakwa.toml` as CI runs it, with the kit's corner models: tt (1.2 V, 27 C), ss (1.08 V, -40 C, res and cap wcs) and ff (1.32 V, 85 C, res and cap bcs). Rows that name a temperature are run at it on every corner. Where a row spans corners, the worst figure is given with its place.
+The figures below come from `signoff run signoff/rakwa.toml` as CI runs it (rows over samples) and from `make corners` (the same benches at each corner with no mismatch), with the kit's corner models: tt (1.2 V, 27 C), ss (1.08 V, -40 C, res and cap wcs) and ff (1.32 V, 85 C, res and cap bcs). Rows that name a temperature are run at it on every corner. Where a row spans corners, the worst figure is given with its place. In the netlist column, "extracted core" means the core from its extracted layout (Magic, capacitance only) with the other blocks from their schematics, and "op-amp schematic" means the op-amp alone from its schematic.
 
-| Row | Limit | Figure | Where |
-|---|---|---|---|
-| I/Q phase after trim, 27 C | 88.5 to 91.5 deg | 89.51 to 90.32 deg | worst at ss |
-| Path gain mismatch, mean and 3 sigma | -1 to 1 % | -0.31 to 0.32 % | tt, 30 mismatch samples |
-| Image rejection after trim, 27 C | at least 35 dB | 47.9 dB | ss |
-| Image rejection, -40 to 85 C, code from 27 C | at least 30 dB | 40.2 dB | ss at 85 C |
-| Path ratio flatness, 0.5 to 2 MHz | at most 0.15 dB | 0.105 dB | ff at 85 C |
-| All-pass op-amp phase margin in place | at least 60 deg | 77.4 deg | ff at 85 C |
-| Buffer op-amp phase margin in place | at least 60 deg | 76.0 deg | ff at 85 C |
-| Summer op-amp phase margin in place | at least 60 deg | 65.7 deg | ff at 85 C |
-| Op-amp GBW | at least 15 MHz | 20.4 MHz | ss at 85 C |
-| Op-amp tail margin at 0.41 V common mode | at least 0 mV | 93 mV | ss (-40 C, 1.08 V) |
-| Whole channel image rejection, typical | at least 35 dB | 49.6 dB | tt |
-| Whole channel image rejection, every corner | at least 30 dB | 43.2 dB | ff |
-| Supply current, bias reference included | at most 330 uA | 192 uA | tt |
-| Model against transistors | at most 0.3 deg | not built | see `signoff/pending` |
-| Image rejection over mismatch (stretch) | at least 40 dB | 47.3 dB | tt, 30 samples |
-| Phase within 0.5 deg (stretch) | 89.5 to 90.5 deg | 89.51 deg | ss |
+| Row | Limit | Figure | Where | Netlist |
+|---|---|---|---|---|
+| I/Q phase after trim, 27 C | 88.5 to 91.5 deg | 89.68 to 90.26 deg | 89.68 at tt, 90.26 at ff | extracted core |
+| I/Q phase after trim, 27 C, core configuration | 88.5 to 91.5 deg | 89.68 to 90.26 deg | `signoff run signoff/core.toml` | extracted core |
+| Path gain mismatch, mean and 3 sigma | -1 to 1 % | GAIN_LOW to GAIN_HIGH % | tt, 30 mismatch samples | extracted core |
+| Image rejection after trim, 27 C | at least 35 dB | 50.5 dB | ff | extracted core |
+| Image rejection, -40 to 85 C, code from 27 C | at least 30 dB | 41.7 dB | tt at 85 C | extracted core |
+| Path ratio flatness, 0.5 to 2 MHz | at most 0.15 dB | 0.095 dB | ss at 85 C | extracted core |
+| All-pass op-amp phase margin in place | at least 60 deg | 76.4 deg | ff at 85 C | extracted core |
+| Buffer op-amp phase margin in place | at least 60 deg | 74.9 deg | ff at 85 C | extracted core |
+| Summer op-amp phase margin in place | at least 60 deg | 65.7 deg | ff at 85 C | extracted core |
+| Op-amp GBW | at least 15 MHz | 20.4 MHz | ss at 85 C | op-amp schematic |
+| Op-amp tail margin at 0.41 V common mode | at least 0 mV | 93 mV | ss (-40 C, 1.08 V) | op-amp schematic |
+| Whole channel image rejection, typical | at least 35 dB | 50.6 dB | tt | extracted core |
+| Whole channel image rejection, every corner | at least 30 dB | 45.1 dB | ss | extracted core |
+| Supply current, bias reference included | at most 330 uA | 192 uA | tt | extracted core |
+| Model against transistors | at most 0.3 deg | not built | see `signoff/pending` | |
+| Image rejection over mismatch (stretch) | at least 40 dB | IRR_MISMATCH dB | tt, 30 samples | extracted core |
+| Phase within 0.5 deg (stretch) | 89.5 to 90.5 deg | 89.68 to 90.26 deg | tt and ff | extracted core |
 
-Trim codes and untrimmed figures at 27 C (trim bench, schematic). The untrimmed figures are taken at the typical code 13.
+Trim codes and untrimmed figures at 27 C (trim bench, extracted core, `make corners`). The untrimmed figures are taken at the typical code 13.
 
 | Corner | Code | Codes left below / above | Phase untrimmed | IRR untrimmed | Phase trimmed | IRR trimmed |
 |---|---|---|---|---|---|---|
-| tt | 13 | 13 / 18 | 90.32 deg | 49.9 dB | 90.32 deg | 49.9 dB |
-| ss | 3 | 3 / 28 | 79.69 deg | 20.9 dB | 89.51 deg | 47.9 dB |
-| ff | 28 | 28 / 3 | 101.99 deg | 19.6 dB | 89.90 deg | 51.1 dB |
+| tt | 13 | 13 / 18 | 89.68 deg | 51.7 dB | 89.68 deg | 51.7 dB |
+| ss | 2 | 2 / 29 | 79.25 deg | 20.6 dB | 90.00 deg | 54.4 dB |
+| ff | 27 | 27 / 4 | 101.12 deg | 20.2 dB | 90.26 deg | 50.5 dB |
 
-The whole channel (channel bench, schematic) gives 78.5 mV peak of wanted output at tt, an untrimmed output offset of 0.11 mV without mismatch, and 192 uA from the supply. Its image rejection at tt (49.6 dB) agrees with the trim bench's AC figure (49.9 dB) within 0.3 dB. The long mismatch run is in `doc/results/mismatch.md`.
+The whole channel (channel bench, extracted core, `make corners`) gives 78.7 mV peak of wanted output at tt, an untrimmed output offset of 0.15 mV without mismatch (0.26 mV at ss, 0.41 mV at ff), and 192 uA from the supply. Its image rejection at tt (50.6 dB) agrees with the trim bench's AC figure (51.7 dB) within 1.1 dB. The long mismatch run is in `doc/results/mismatch.md`.
+
+The six crossings of the ranges (slow MOS hot, and at 1.32 V and cold; fast MOS at 1.08 V and hot, and cold; each MOS corner against the opposite passives) are run by `make crossings` and recorded in `doc/results/crossings.md`. Every row is met there, at worst 42.5 dB of image rejection over temperature and 74.2 degrees of buffer phase margin (both with slow MOS and bcs passives).
 
 ## Use
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off command. Only SIGNOFF PASS from `signoff` is signed off. What is not met or not built yet is listed in `signoff/pending`. The remaining set-up (make, patch, numpy and pytest) is installed by `.ci/run`:
+The project needs ngspice 45, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off command, which also runs DRC, LVS and extraction. Only SIGNOFF PASS from `signoff` is signed off. What is not met or not built yet is listed in `signoff/pending`. The remaining set-up (make, patch, git, numpy and pytest) is installed by `.ci/run`, and every make target that runs Python installs numpy and pytest from `requirements.txt` when they are missing:
 
 ```
 bash .ci/run      # set-up, then the tests
@@ -59,18 +64,20 @@ The test command, which CI runs, is:
 make test
 ```
 
-It runs pytest and then `signoff run` on each configuration in `signoff/`.
+It runs pytest, draws the core, and then runs `signoff run` on each configuration in `signoff/`: `signoff/rakwa.toml` holds every row of the specification, and `signoff/core.toml` holds the drawn core's DRC, LVS, extraction and its own row.
 
-Other targets are `make corners`, `make mismatch` (200 samples, recorded in `doc/results/mismatch.md` with any failures) and `make trim CORNER=ss` (the code table at 27 C). `make layout`, `make pex`, `make model` and `make datasheet` are not built yet.
+Other targets are `make layout` (build/layout/core.gds, never committed), `make pex` (the extracted core), `make layout-png` (`doc/layout.png`), `make corners` (`doc/results/corners.txt`), `make crossings` (`doc/results/crossings.md`), `make mismatch` (200 samples, recorded in `doc/results/mismatch.md` with any failures) and `make trim CORNER=ss` (the code table at 27 C). `make model` and `make datasheet` are not built yet.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| `design/` | one SPICE subcircuit a block: bias_tree, opamp, cap_bank, feedback (leaves), core, summer, rakwa |
-| `benches/` | plain ngspice decks: opamp (open loop), stability (Tian's loop gain in place) |
+| `design/` | one SPICE subcircuit a block: bias_tree, opamp, cap_bank, feedback (leaves), core (drawn), summer, rakwa |
+| `layout/` | KLayout scripts of the drawn core and its blocks (opamp, bank, r1, core) and the picture script |
+| `benches/` | plain ngspice decks: opamp (open loop), stability (Tian's loop gain in place), cap_bank (the bank's loss at four codes) |
 | `rakwa/` | the measurement package and the trim and channel benches, which are command benches |
-| `signoff/` | the configuration, the locked rows and the pending list |
+| `signoff/` | the configurations of the whole IP and of the drawn core, their locked rows and the pending list |
+| `crossings/` | the configuration of the crossing corners, outside CI |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review table, design notes, recorded results |
 
