@@ -21,7 +21,7 @@ The figures below come from `signoff run signoff/rakwa.toml` as CI runs it (rows
 |---|---|---|---|---|
 | I/Q phase after trim, 27 C | 88.5 to 91.5 deg | 89.68 to 90.26 deg | 89.68 at tt, 90.26 at ff | extracted core |
 | I/Q phase after trim, 27 C, core configuration | 88.5 to 91.5 deg | 89.68 to 90.26 deg | `signoff run signoff/core.toml` | extracted core |
-| Path gain mismatch, mean and 3 sigma | -1 to 1 % | GAIN_LOW to GAIN_HIGH % | tt, 30 mismatch samples | extracted core |
+| Path gain mismatch, mean and 3 sigma | -1 to 1 % | -0.38 to 0.45 % | tt, 30 mismatch samples | extracted core |
 | Image rejection after trim, 27 C | at least 35 dB | 50.5 dB | ff | extracted core |
 | Image rejection, -40 to 85 C, code from 27 C | at least 30 dB | 41.7 dB | tt at 85 C | extracted core |
 | Path ratio flatness, 0.5 to 2 MHz | at most 0.15 dB | 0.095 dB | ss at 85 C | extracted core |
@@ -34,7 +34,7 @@ The figures below come from `signoff run signoff/rakwa.toml` as CI runs it (rows
 | Whole channel image rejection, every corner | at least 30 dB | 45.1 dB | ss | extracted core |
 | Supply current, bias reference included | at most 330 uA | 192 uA | tt | extracted core |
 | Model against transistors | at most 0.3 deg | not built | see `signoff/pending` | |
-| Image rejection over mismatch (stretch) | at least 40 dB | IRR_MISMATCH dB | tt, 30 samples | extracted core |
+| Image rejection over mismatch (stretch) | at least 40 dB | 47.8 dB | tt, 30 samples | extracted core |
 | Phase within 0.5 deg (stretch) | 89.5 to 90.5 deg | 89.68 to 90.26 deg | tt and ff | extracted core |
 
 Trim codes and untrimmed figures at 27 C (trim bench, extracted core, `make corners`). The untrimmed figures are taken at the typical code 13.
@@ -45,7 +45,7 @@ Trim codes and untrimmed figures at 27 C (trim bench, extracted core, `make corn
 | ss | 2 | 2 / 29 | 79.25 deg | 20.6 dB | 90.00 deg | 54.4 dB |
 | ff | 27 | 27 / 4 | 101.12 deg | 20.2 dB | 90.26 deg | 50.5 dB |
 
-The whole channel (channel bench, extracted core, `make corners`) gives 78.7 mV peak of wanted output at tt, an untrimmed output offset of 0.15 mV without mismatch (0.26 mV at ss, 0.41 mV at ff), and 192 uA from the supply. Its image rejection at tt (50.6 dB) agrees with the trim bench's AC figure (51.7 dB) within 1.1 dB. The long mismatch run is in `doc/results/mismatch.md`.
+The whole channel (channel bench, extracted core, `make corners`) gives 78.7 mV peak of wanted output at tt, an untrimmed output offset of 0.15 mV without mismatch (0.26 mV at ss, 0.41 mV at ff), and 192 uA from the supply. Its image rejection at tt (50.6 dB) agrees with the trim bench's AC figure (51.7 dB) within 1.1 dB. The long mismatch run (`make mismatch`, extracted core, tt, 27 C) ran all 200 samples, with a gain error of -0.45 to +0.45 % at mean and 3 sigma, at least 47.8 dB of image rejection and a trimmed phase of 89.53 to 90.42 degrees. It is recorded in `doc/results/mismatch.md`.
 
 The six crossings of the ranges (slow MOS hot, and at 1.32 V and cold; fast MOS at 1.08 V and hot, and cold; each MOS corner against the opposite passives) are run by `make crossings` and recorded in `doc/results/crossings.md`. Every row is met there, at worst 42.5 dB of image rejection over temperature and 74.2 degrees of buffer phase margin (both with slow MOS and bcs passives).
 
