@@ -11,7 +11,7 @@ ibias ─────▶ bias tree ──▶ one 5 uA current to each op-amp
 
 Every block is a hand-written SPICE subcircuit under `design/`. The 100 kohm networks carry MIM capacitors (Ca across the input resistor, Cb across the feedback resistor, Ca = Cb + Cn) so that both paths share one transfer factor and every op-amp keeps its phase margin. Their top plates face the op-amp inputs. The buffer's input resistor counts the 1 kohm source. R1 and every 100 kohm resistor are rppd, chosen for drift (`doc/notes/r1-drift.md`). Each unit of the C1 bank has its own switch, a series pair of NMOS with a PMOS that holds the middle node at vdd while the bit is off, so off bits do not leak onto C1 (`doc/notes/bank-switch-leakage.md`).
 
-The core (both op-amps, R1 and the C1 bank with its switches) is drawn by `layout/core.py` from the kit's PCells, 149.6 by 160.9 um (24,061 um2). It passes the kit's DRC and LVS, and every row runs on its extraction. The feedback networks, the summer and the bias tree stay schematics with estimated wire loads. `doc/layout.md` gives the floorplan and the matching.
+The core (both op-amps, R1 and the C1 bank with its switches) is drawn by `layout/core.py` from the kit's PCells, 149.6 by 160.9 um (24,061 um2). It passes the kit's DRC (density and antenna rules are not run) and LVS in `signoff run signoff/core.toml`, and every row runs on its extraction. The feedback networks, the summer and the bias tree stay schematics with estimated wire loads. `doc/layout.md` gives the floorplan and the matching.
 
 ## Results
 
@@ -47,7 +47,7 @@ Trim codes and untrimmed figures at 27 C (trim bench, extracted core, `make corn
 
 The whole channel (channel bench, extracted core, `make corners`) gives 78.7 mV peak of wanted output at tt, an untrimmed output offset of 0.15 mV without mismatch (0.26 mV at ss, 0.41 mV at ff), and 192 uA from the supply. Its image rejection at tt (50.6 dB) agrees with the trim bench's AC figure (51.7 dB) within 1.1 dB. The long mismatch run (`make mismatch`, extracted core, tt, 27 C) ran all 200 samples, with a gain error of -0.45 to +0.45 % at mean and 3 sigma, at least 47.8 dB of image rejection and a trimmed phase of 89.53 to 90.42 degrees. It is recorded in `doc/results/mismatch.md`.
 
-The six crossings of the ranges (slow MOS hot, and at 1.32 V and cold; fast MOS at 1.08 V and hot, and cold; each MOS corner against the opposite passives) are run by `make crossings` and recorded in `doc/results/crossings.md`. Every row is met there, at worst 42.5 dB of image rejection over temperature and 74.2 degrees of buffer phase margin (both with slow MOS and bcs passives).
+The six crossings of the ranges (slow MOS hot, and at 1.32 V and cold; fast MOS at 1.08 V and hot, and cold; each MOS corner against the opposite passives) are run by `make crossings` (the opamp, stability, trim and bank benches, extracted core, no mismatch) and recorded in `doc/results/crossings.md`. Every row that those benches serve is met there, at worst 42.5 dB of image rejection over temperature and 74.2 degrees of buffer phase margin (both with slow MOS and bcs passives).
 
 ## Use
 

@@ -11,7 +11,7 @@ The extracted core (`make pex`, Magic, capacitance only) puts these totals on th
 
 | Net | Schematic estimate | Extracted | Largest parts |
 |---|---|---|---|
-| ap_inp (R1, bank top, all-pass + input) | 18 fF | 113 fF | 67 fF to vss, mostly the bank's top plates and straps, 19 fF to the op-amp tail |
+| ap_inp (R1, bank top, all-pass + input) | 18 fF | 112 fF | 65 fF to vss, mostly the bank's top plates and straps, 19 fF to the op-amp tail |
 | ap_inn | 6 fF | 37 fF | 21 fF to the tail, 5.3 fF to the mirror node, 3.7 fF to vss |
 | buf_inn | 6 fF | 37 fF | as ap_inn |
 | ap_out, buf_out | 10 fF | 28 fF | 15 fF to vss, 5 fF to the bias line |
