@@ -31,48 +31,48 @@ trim ff_wcs temp=-40: code=2, codes_below=2, codes_above=29, phase_deg=90.601, i
 trim ff_wcs temp=85: code=2, codes_below=2, codes_above=29, phase_deg=89.359, irr_db=44.913, gain_error_pct=0.40591, flatness_db=0.09534, phase_untrimmed_deg=78.607, irr_untrimmed_db=20.047
 trim ss_bcs temp=-40: code=27, codes_below=27, codes_above=4, phase_deg=90.819, irr_db=42.483, gain_error_pct=-0.35818, flatness_db=0.077573, phase_untrimmed_deg=101.66, irr_untrimmed_db=19.809
 trim ss_bcs temp=85: code=27, codes_below=27, codes_above=4, phase_deg=89.627, irr_db=49.009, gain_error_pct=-0.35846, flatness_db=0.086126, phase_untrimmed_deg=100.49, irr_untrimmed_db=20.723
-stability ss_hot temp=-40: crossover_ap=1.2302e+07, lag_ap=-89.825, pm_allpass_deg=90.175, crossover_allpass_mhz=12.302, crossover_buf=1.4046e+07, lag_buf=-90.017, pm_buffer_deg=89.983, crossover_buffer_mhz=14.046, crossover_sum=1.3367e+07, lag_sum=-100.62, pm_summer_deg=79.38, crossover_summer_mhz=13.367
-stability ss_hot temp=27: crossover_ap=9.8329e+06, lag_ap=-94.535, pm_allpass_deg=85.465, crossover_allpass_mhz=9.8329, crossover_buf=1.1091e+07, lag_buf=-95.116, pm_buffer_deg=84.884, crossover_buffer_mhz=11.091, crossover_sum=1.0622e+07, lag_sum=-103.14, pm_summer_deg=76.861, crossover_summer_mhz=10.622
-stability ss_hot temp=85: crossover_ap=8.3461e+06, lag_ap=-97.914, pm_allpass_deg=82.086, crossover_allpass_mhz=8.3461, crossover_buf=9.3533e+06, lag_buf=-98.763, pm_buffer_deg=81.237, crossover_buffer_mhz=9.3533, crossover_sum=8.9204e+06, lag_sum=-105.01, pm_summer_deg=74.988, crossover_summer_mhz=8.9204
+stability ss_hot temp=-40: crossover_ap=1.2301e+07, lag_ap=-89.825, pm_allpass_deg=90.175, crossover_allpass_mhz=12.301, crossover_buf=1.4045e+07, lag_buf=-90.018, pm_buffer_deg=89.982, crossover_buffer_mhz=14.045, crossover_sum=1.3366e+07, lag_sum=-100.62, pm_summer_deg=79.38, crossover_summer_mhz=13.366
+stability ss_hot temp=27: crossover_ap=9.8325e+06, lag_ap=-94.535, pm_allpass_deg=85.465, crossover_allpass_mhz=9.8325, crossover_buf=1.1091e+07, lag_buf=-95.116, pm_buffer_deg=84.884, crossover_buffer_mhz=11.091, crossover_sum=1.0622e+07, lag_sum=-103.14, pm_summer_deg=76.861, crossover_summer_mhz=10.622
+stability ss_hot temp=85: crossover_ap=8.3458e+06, lag_ap=-97.914, pm_allpass_deg=82.086, crossover_allpass_mhz=8.3458, crossover_buf=9.353e+06, lag_buf=-98.764, pm_buffer_deg=81.236, crossover_buffer_mhz=9.3529, crossover_sum=8.9201e+06, lag_sum=-105.01, pm_summer_deg=74.988, crossover_summer_mhz=8.9201
 stability ss_high temp=-40: crossover_ap=1.2817e+07, lag_ap=-89.047, pm_allpass_deg=90.953, crossover_allpass_mhz=12.817, crossover_buf=1.4683e+07, lag_buf=-89.19, pm_buffer_deg=90.81, crossover_buffer_mhz=14.683, crossover_sum=1.3928e+07, lag_sum=-100.37, pm_summer_deg=79.635, crossover_summer_mhz=13.928
-stability ss_high temp=27: crossover_ap=1.0166e+07, lag_ap=-94.005, pm_allpass_deg=85.995, crossover_allpass_mhz=10.166, crossover_buf=1.149e+07, lag_buf=-94.56, pm_buffer_deg=85.44, crossover_buffer_mhz=11.489, crossover_sum=1.0991e+07, lag_sum=-103.05, pm_summer_deg=76.947, crossover_summer_mhz=10.991
-stability ss_high temp=85: crossover_ap=8.5869e+06, lag_ap=-97.526, pm_allpass_deg=82.474, crossover_allpass_mhz=8.5869, crossover_buf=9.6353e+06, lag_buf=-98.361, pm_buffer_deg=81.639, crossover_buffer_mhz=9.6353, crossover_sum=9.1891e+06, lag_sum=-105.02, pm_summer_deg=74.983, crossover_summer_mhz=9.1891
-stability ff_low temp=-40: crossover_ap=1.3946e+07, lag_ap=-97.025, pm_allpass_deg=82.975, crossover_allpass_mhz=13.946, crossover_buf=1.6134e+07, lag_buf=-98.058, pm_buffer_deg=81.942, crossover_buffer_mhz=16.134, crossover_sum=1.4117e+07, lag_sum=-110.86, pm_summer_deg=69.136, crossover_summer_mhz=14.117
-stability ff_low temp=27: crossover_ap=1.1309e+07, lag_ap=-100.9, pm_allpass_deg=79.103, crossover_allpass_mhz=11.309, crossover_buf=1.294e+07, lag_buf=-102.22, pm_buffer_deg=77.784, crossover_buffer_mhz=12.94, crossover_sum=1.1471e+07, lag_sum=-112.81, pm_summer_deg=67.19, crossover_summer_mhz=11.471
-stability ff_low temp=85: crossover_ap=9.6424e+06, lag_ap=-103.83, pm_allpass_deg=76.166, crossover_allpass_mhz=9.6424, crossover_buf=1.0959e+07, lag_buf=-105.36, pm_buffer_deg=74.638, crossover_buffer_mhz=10.959, crossover_sum=9.7252e+06, lag_sum=-114.32, pm_summer_deg=65.676, crossover_summer_mhz=9.7252
-stability ff_cold temp=-40: crossover_ap=1.4415e+07, lag_ap=-96.482, pm_allpass_deg=83.518, crossover_allpass_mhz=14.415, crossover_buf=1.6707e+07, lag_buf=-97.481, pm_buffer_deg=82.519, crossover_buffer_mhz=16.707, crossover_sum=1.4577e+07, lag_sum=-110.68, pm_summer_deg=69.324, crossover_summer_mhz=14.577
-stability ff_cold temp=27: crossover_ap=1.1628e+07, lag_ap=-100.52, pm_allpass_deg=79.479, crossover_allpass_mhz=11.628, crossover_buf=1.3317e+07, lag_buf=-101.82, pm_buffer_deg=78.18, crossover_buffer_mhz=13.317, crossover_sum=1.1785e+07, lag_sum=-112.75, pm_summer_deg=67.25, crossover_summer_mhz=11.785
-stability ff_cold temp=85: crossover_ap=9.8747e+06, lag_ap=-103.55, pm_allpass_deg=76.449, crossover_allpass_mhz=9.8747, crossover_buf=1.1232e+07, lag_buf=-105.07, pm_buffer_deg=74.931, crossover_buffer_mhz=11.232, crossover_sum=9.9585e+06, lag_sum=-114.33, pm_summer_deg=65.665, crossover_summer_mhz=9.9585
-stability ff_wcs temp=-40: crossover_ap=1.2664e+07, lag_ap=-89.005, pm_allpass_deg=90.995, crossover_allpass_mhz=12.665, crossover_buf=1.4556e+07, lag_buf=-89.12, pm_buffer_deg=90.88, crossover_buffer_mhz=14.556, crossover_sum=1.3678e+07, lag_sum=-100.27, pm_summer_deg=79.729, crossover_summer_mhz=13.678
-stability ff_wcs temp=27: crossover_ap=1.0118e+07, lag_ap=-93.869, pm_allpass_deg=86.131, crossover_allpass_mhz=10.118, crossover_buf=1.1464e+07, lag_buf=-94.404, pm_buffer_deg=85.596, crossover_buffer_mhz=11.464, crossover_sum=1.0883e+07, lag_sum=-103.01, pm_summer_deg=76.986, crossover_summer_mhz=10.883
-stability ff_wcs temp=85: crossover_ap=8.5589e+06, lag_ap=-97.4, pm_allpass_deg=82.6, crossover_allpass_mhz=8.5589, crossover_buf=9.6247e+06, lag_buf=-98.225, pm_buffer_deg=81.775, crossover_buffer_mhz=9.6247, crossover_sum=9.1148e+06, lag_sum=-105.04, pm_summer_deg=74.963, crossover_summer_mhz=9.1148
-stability ss_bcs temp=-40: crossover_ap=1.3599e+07, lag_ap=-97.665, pm_allpass_deg=82.335, crossover_allpass_mhz=13.599, crossover_buf=1.5645e+07, lag_buf=-98.74, pm_buffer_deg=81.26, crossover_buffer_mhz=15.645, crossover_sum=1.3847e+07, lag_sum=-111.01, pm_summer_deg=68.987, crossover_summer_mhz=13.847
-stability ss_bcs temp=27: crossover_ap=1.1024e+07, lag_ap=-101.42, pm_allpass_deg=78.584, crossover_allpass_mhz=11.024, crossover_buf=1.2556e+07, lag_buf=-102.75, pm_buffer_deg=77.249, crossover_buffer_mhz=12.556, crossover_sum=1.1219e+07, lag_sum=-112.74, pm_summer_deg=67.255, crossover_summer_mhz=11.219
-stability ss_bcs temp=85: crossover_ap=9.4231e+06, lag_ap=-104.23, pm_allpass_deg=75.774, crossover_allpass_mhz=9.4231, crossover_buf=1.0676e+07, lag_buf=-105.76, pm_buffer_deg=74.241, crossover_buffer_mhz=10.676, crossover_sum=9.5347e+06, lag_sum=-114.14, pm_summer_deg=65.856, crossover_summer_mhz=9.5347
-opamp ss_hot temp=-40: supply_ua=61.128, bias_v=0.52535, tail_margin_mv=93.254, a0_db=64.739, ugf_hz=3.4653e+07, f_third_hz=1.1847e+07, phase_third_deg=-100.16, gbw_mhz=34.653, pm_third_deg=79.836, f_half_hz=1.9394e+07, phase_half_deg=-85.272, pm_half_deg=94.728
-opamp ss_hot temp=27: supply_ua=61.303, bias_v=0.54041, tail_margin_mv=104.66, a0_db=62.625, ugf_hz=2.5277e+07, f_third_hz=9.3167e+06, phase_third_deg=-103.3, gbw_mhz=25.277, pm_third_deg=76.699, f_half_hz=1.4755e+07, phase_half_deg=-90.872, pm_half_deg=89.128
-opamp ss_hot temp=85: supply_ua=61.482, bias_v=0.5627, tail_margin_mv=124.75, a0_db=60.555, ugf_hz=2.0408e+07, f_third_hz=7.8115e+06, phase_third_deg=-105.64, gbw_mhz=20.408, pm_third_deg=74.36, f_half_hz=1.2208e+07, phase_half_deg=-94.775, pm_half_deg=85.225
-opamp ss_high temp=-40: supply_ua=62.458, bias_v=0.76462, tail_margin_mv=331.64, a0_db=64.784, ugf_hz=3.5779e+07, f_third_hz=1.2171e+07, phase_third_deg=-100.03, gbw_mhz=35.779, pm_third_deg=79.965, f_half_hz=2.0015e+07, phase_half_deg=-84.779, pm_half_deg=95.221
-opamp ss_high temp=27: supply_ua=62.479, bias_v=0.77958, tail_margin_mv=343.02, a0_db=62.688, ugf_hz=2.5892e+07, f_third_hz=9.5216e+06, phase_third_deg=-103.24, gbw_mhz=25.892, pm_third_deg=76.764, f_half_hz=1.5117e+07, phase_half_deg=-90.549, pm_half_deg=89.451
-opamp ss_high temp=85: supply_ua=62.559, bias_v=0.80177, tail_margin_mv=363.09, a0_db=60.627, ugf_hz=2.0816e+07, f_third_hz=7.9623e+06, phase_third_deg=-105.61, gbw_mhz=20.816, pm_third_deg=74.388, f_half_hz=1.2463e+07, phase_half_deg=-94.545, pm_half_deg=85.455
-opamp ff_low temp=-40: supply_ua=61.927, bias_v=0.62113, tail_margin_mv=187.49, a0_db=64.488, ugf_hz=3.6084e+07, f_third_hz=1.4159e+07, phase_third_deg=-109.27, gbw_mhz=36.084, pm_third_deg=70.733, f_half_hz=2.2771e+07, phase_half_deg=-95.482, pm_half_deg=84.518
-opamp ff_low temp=27: supply_ua=62.023, bias_v=0.63846, tail_margin_mv=201.49, a0_db=62.485, ugf_hz=2.7713e+07, f_third_hz=1.124e+07, phase_third_deg=-111.48, gbw_mhz=27.713, pm_third_deg=68.518, f_half_hz=1.7738e+07, phase_half_deg=-99.704, pm_half_deg=80.296
-opamp ff_low temp=85: supply_ua=62.164, bias_v=0.66263, tail_margin_mv=223.71, a0_db=59.679, ugf_hz=2.2849e+07, f_third_hz=9.4346e+06, phase_third_deg=-113.26, gbw_mhz=22.849, pm_third_deg=66.737, f_half_hz=1.4787e+07, phase_half_deg=-102.84, pm_half_deg=77.159
-opamp ff_cold temp=-40: supply_ua=63.175, bias_v=0.86044, tail_margin_mv=426.15, a0_db=64.552, ugf_hz=3.6904e+07, f_third_hz=1.4462e+07, phase_third_deg=-109.23, gbw_mhz=36.904, pm_third_deg=70.773, f_half_hz=2.3316e+07, phase_half_deg=-95.18, pm_half_deg=84.82
-opamp ff_cold temp=27: supply_ua=63.141, bias_v=0.87765, tail_margin_mv=440.08, a0_db=62.558, ugf_hz=2.8232e+07, f_third_hz=1.1457e+07, phase_third_deg=-111.49, gbw_mhz=28.232, pm_third_deg=68.508, f_half_hz=1.8107e+07, phase_half_deg=-99.508, pm_half_deg=80.492
-opamp ff_cold temp=85: supply_ua=63.199, bias_v=0.90172, tail_margin_mv=462.25, a0_db=59.771, ugf_hz=2.3226e+07, f_third_hz=9.5994e+06, phase_third_deg=-113.3, gbw_mhz=23.226, pm_third_deg=66.701, f_half_hz=1.5055e+07, phase_half_deg=-102.71, pm_half_deg=77.295
-opamp ff_wcs temp=-40: supply_ua=61.927, bias_v=0.62113, tail_margin_mv=187.49, a0_db=64.488, ugf_hz=3.612e+07, f_third_hz=1.2171e+07, phase_third_deg=-99.781, gbw_mhz=36.12, pm_third_deg=80.219, f_half_hz=2.0004e+07, phase_half_deg=-84.785, pm_half_deg=95.215
-opamp ff_wcs temp=27: supply_ua=62.023, bias_v=0.63846, tail_margin_mv=201.49, a0_db=62.485, ugf_hz=2.6136e+07, f_third_hz=9.5599e+06, phase_third_deg=-103.03, gbw_mhz=26.136, pm_third_deg=76.974, f_half_hz=1.5173e+07, phase_half_deg=-90.482, pm_half_deg=89.518
-opamp ff_wcs temp=85: supply_ua=62.164, bias_v=0.66263, tail_margin_mv=223.71, a0_db=59.679, ugf_hz=2.0946e+07, f_third_hz=7.9894e+06, phase_third_deg=-105.45, gbw_mhz=20.946, pm_third_deg=74.547, f_half_hz=1.2503e+07, phase_half_deg=-94.526, pm_half_deg=85.474
-opamp ss_bcs temp=-40: supply_ua=61.128, bias_v=0.52535, tail_margin_mv=93.254, a0_db=64.739, ugf_hz=3.4963e+07, f_third_hz=1.3814e+07, phase_third_deg=-109.51, gbw_mhz=34.963, pm_third_deg=70.492, f_half_hz=2.217e+07, phase_half_deg=-95.76, pm_half_deg=84.24
-opamp ss_bcs temp=27: supply_ua=61.303, bias_v=0.54041, tail_margin_mv=104.66, a0_db=62.625, ugf_hz=2.6968e+07, f_third_hz=1.097e+07, phase_third_deg=-111.62, gbw_mhz=26.968, pm_third_deg=68.375, f_half_hz=1.7304e+07, phase_half_deg=-99.908, pm_half_deg=80.092
-opamp ss_bcs temp=85: supply_ua=61.482, bias_v=0.5627, tail_margin_mv=124.75, a0_db=60.555, ugf_hz=2.2347e+07, f_third_hz=9.2352e+06, phase_third_deg=-113.34, gbw_mhz=22.347, pm_third_deg=66.66, f_half_hz=1.4467e+07, phase_half_deg=-102.93, pm_half_deg=77.073
-opamp ss_hot: supply_ua=61.482, bias_v=0.5627, tail_margin_mv=124.75, a0_db=60.555, ugf_hz=2.0408e+07, f_third_hz=7.8115e+06, phase_third_deg=-105.64, gbw_mhz=20.408, pm_third_deg=74.36, f_half_hz=1.2208e+07, phase_half_deg=-94.775, pm_half_deg=85.225
-opamp ss_high: supply_ua=62.458, bias_v=0.76462, tail_margin_mv=331.64, a0_db=64.784, ugf_hz=3.5779e+07, f_third_hz=1.2171e+07, phase_third_deg=-100.03, gbw_mhz=35.779, pm_third_deg=79.965, f_half_hz=2.0015e+07, phase_half_deg=-84.779, pm_half_deg=95.221
-opamp ff_low: supply_ua=62.164, bias_v=0.66263, tail_margin_mv=223.71, a0_db=59.679, ugf_hz=2.2849e+07, f_third_hz=9.4346e+06, phase_third_deg=-113.26, gbw_mhz=22.849, pm_third_deg=66.737, f_half_hz=1.4787e+07, phase_half_deg=-102.84, pm_half_deg=77.159
-opamp ff_cold: supply_ua=63.175, bias_v=0.86044, tail_margin_mv=426.15, a0_db=64.552, ugf_hz=3.6904e+07, f_third_hz=1.4462e+07, phase_third_deg=-109.23, gbw_mhz=36.904, pm_third_deg=70.773, f_half_hz=2.3316e+07, phase_half_deg=-95.18, pm_half_deg=84.82
-opamp ff_wcs: supply_ua=62.164, bias_v=0.66263, tail_margin_mv=223.71, a0_db=59.679, ugf_hz=2.0946e+07, f_third_hz=7.9894e+06, phase_third_deg=-105.45, gbw_mhz=20.946, pm_third_deg=74.547, f_half_hz=1.2503e+07, phase_half_deg=-94.526, pm_half_deg=85.474
-opamp ss_bcs: supply_ua=61.128, bias_v=0.52535, tail_margin_mv=93.254, a0_db=64.739, ugf_hz=3.4963e+07, f_third_hz=1.3814e+07, phase_third_deg=-109.51, gbw_mhz=34.963, pm_third_deg=70.492, f_half_hz=2.217e+07, phase_half_deg=-95.76, pm_half_deg=84.24
+stability ss_high temp=27: crossover_ap=1.0165e+07, lag_ap=-94.005, pm_allpass_deg=85.995, crossover_allpass_mhz=10.165, crossover_buf=1.1489e+07, lag_buf=-94.56, pm_buffer_deg=85.44, crossover_buffer_mhz=11.489, crossover_sum=1.0991e+07, lag_sum=-103.05, pm_summer_deg=76.947, crossover_summer_mhz=10.991
+stability ss_high temp=85: crossover_ap=8.5867e+06, lag_ap=-97.526, pm_allpass_deg=82.474, crossover_allpass_mhz=8.5867, crossover_buf=9.635e+06, lag_buf=-98.361, pm_buffer_deg=81.639, crossover_buffer_mhz=9.635, crossover_sum=9.1888e+06, lag_sum=-105.02, pm_summer_deg=74.983, crossover_summer_mhz=9.1888
+stability ff_low temp=-40: crossover_ap=1.3945e+07, lag_ap=-97.025, pm_allpass_deg=82.975, crossover_allpass_mhz=13.945, crossover_buf=1.6133e+07, lag_buf=-98.058, pm_buffer_deg=81.942, crossover_buffer_mhz=16.133, crossover_sum=1.4116e+07, lag_sum=-110.86, pm_summer_deg=69.136, crossover_summer_mhz=14.116
+stability ff_low temp=27: crossover_ap=1.1309e+07, lag_ap=-100.9, pm_allpass_deg=79.102, crossover_allpass_mhz=11.309, crossover_buf=1.294e+07, lag_buf=-102.22, pm_buffer_deg=77.783, crossover_buffer_mhz=12.94, crossover_sum=1.1471e+07, lag_sum=-112.81, pm_summer_deg=67.191, crossover_summer_mhz=11.471
+stability ff_low temp=85: crossover_ap=9.6421e+06, lag_ap=-103.83, pm_allpass_deg=76.166, crossover_allpass_mhz=9.6421, crossover_buf=1.0959e+07, lag_buf=-105.36, pm_buffer_deg=74.638, crossover_buffer_mhz=10.959, crossover_sum=9.725e+06, lag_sum=-114.32, pm_summer_deg=65.676, crossover_summer_mhz=9.725
+stability ff_cold temp=-40: crossover_ap=1.4415e+07, lag_ap=-96.482, pm_allpass_deg=83.518, crossover_allpass_mhz=14.415, crossover_buf=1.6706e+07, lag_buf=-97.481, pm_buffer_deg=82.519, crossover_buffer_mhz=16.706, crossover_sum=1.4576e+07, lag_sum=-110.68, pm_summer_deg=69.324, crossover_summer_mhz=14.576
+stability ff_cold temp=27: crossover_ap=1.1628e+07, lag_ap=-100.52, pm_allpass_deg=79.479, crossover_allpass_mhz=11.628, crossover_buf=1.3316e+07, lag_buf=-101.82, pm_buffer_deg=78.18, crossover_buffer_mhz=13.316, crossover_sum=1.1784e+07, lag_sum=-112.75, pm_summer_deg=67.25, crossover_summer_mhz=11.784
+stability ff_cold temp=85: crossover_ap=9.8745e+06, lag_ap=-103.55, pm_allpass_deg=76.449, crossover_allpass_mhz=9.8744, crossover_buf=1.1232e+07, lag_buf=-105.07, pm_buffer_deg=74.931, crossover_buffer_mhz=11.232, crossover_sum=9.9583e+06, lag_sum=-114.33, pm_summer_deg=65.666, crossover_summer_mhz=9.9583
+stability ff_wcs temp=-40: crossover_ap=1.2664e+07, lag_ap=-89.005, pm_allpass_deg=90.995, crossover_allpass_mhz=12.664, crossover_buf=1.4556e+07, lag_buf=-89.121, pm_buffer_deg=90.879, crossover_buffer_mhz=14.556, crossover_sum=1.3678e+07, lag_sum=-100.27, pm_summer_deg=79.73, crossover_summer_mhz=13.678
+stability ff_wcs temp=27: crossover_ap=1.0117e+07, lag_ap=-93.87, pm_allpass_deg=86.13, crossover_allpass_mhz=10.117, crossover_buf=1.1464e+07, lag_buf=-94.404, pm_buffer_deg=85.596, crossover_buffer_mhz=11.464, crossover_sum=1.0883e+07, lag_sum=-103.01, pm_summer_deg=76.986, crossover_summer_mhz=10.883
+stability ff_wcs temp=85: crossover_ap=8.5587e+06, lag_ap=-97.4, pm_allpass_deg=82.6, crossover_allpass_mhz=8.5587, crossover_buf=9.6244e+06, lag_buf=-98.225, pm_buffer_deg=81.775, crossover_buffer_mhz=9.6244, crossover_sum=9.1146e+06, lag_sum=-105.04, pm_summer_deg=74.963, crossover_summer_mhz=9.1146
+stability ss_bcs temp=-40: crossover_ap=1.3598e+07, lag_ap=-97.666, pm_allpass_deg=82.335, crossover_allpass_mhz=13.598, crossover_buf=1.5644e+07, lag_buf=-98.74, pm_buffer_deg=81.26, crossover_buffer_mhz=15.644, crossover_sum=1.3847e+07, lag_sum=-111.01, pm_summer_deg=68.988, crossover_summer_mhz=13.847
+stability ss_bcs temp=27: crossover_ap=1.1024e+07, lag_ap=-101.42, pm_allpass_deg=78.583, crossover_allpass_mhz=11.024, crossover_buf=1.2556e+07, lag_buf=-102.75, pm_buffer_deg=77.249, crossover_buffer_mhz=12.556, crossover_sum=1.1219e+07, lag_sum=-112.74, pm_summer_deg=67.256, crossover_summer_mhz=11.219
+stability ss_bcs temp=85: crossover_ap=9.4228e+06, lag_ap=-104.23, pm_allpass_deg=75.773, crossover_allpass_mhz=9.4228, crossover_buf=1.0675e+07, lag_buf=-105.76, pm_buffer_deg=74.241, crossover_buffer_mhz=10.675, crossover_sum=9.5344e+06, lag_sum=-114.14, pm_summer_deg=65.856, crossover_summer_mhz=9.5344
+opamp ss_hot temp=-40: supply_ua=61.128, bias_v=0.52535, tail_margin_mv=93.262, a0_db=64.739, ugf_hz=3.4647e+07, f_third_hz=1.1844e+07, phase_third_deg=-100.16, gbw_mhz=34.647, pm_third_deg=79.84, f_half_hz=1.9388e+07, phase_half_deg=-85.272, pm_half_deg=94.728
+opamp ss_hot temp=27: supply_ua=61.303, bias_v=0.54041, tail_margin_mv=104.66, a0_db=62.624, ugf_hz=2.5274e+07, f_third_hz=9.3151e+06, phase_third_deg=-103.3, gbw_mhz=25.274, pm_third_deg=76.703, f_half_hz=1.4752e+07, phase_half_deg=-90.871, pm_half_deg=89.129
+opamp ss_hot temp=85: supply_ua=61.482, bias_v=0.5627, tail_margin_mv=124.75, a0_db=60.554, ugf_hz=2.0409e+07, f_third_hz=7.8115e+06, phase_third_deg=-105.64, gbw_mhz=20.409, pm_third_deg=74.363, f_half_hz=1.2208e+07, phase_half_deg=-94.773, pm_half_deg=85.227
+opamp ss_high temp=-40: supply_ua=62.457, bias_v=0.76464, tail_margin_mv=331.68, a0_db=64.784, ugf_hz=3.5759e+07, f_third_hz=1.2164e+07, phase_third_deg=-100.03, gbw_mhz=35.76, pm_third_deg=79.969, f_half_hz=2.0001e+07, phase_half_deg=-84.784, pm_half_deg=95.216
+opamp ss_high temp=27: supply_ua=62.479, bias_v=0.77958, tail_margin_mv=343.02, a0_db=62.687, ugf_hz=2.5894e+07, f_third_hz=9.5217e+06, phase_third_deg=-103.23, gbw_mhz=25.894, pm_third_deg=76.767, f_half_hz=1.5117e+07, phase_half_deg=-90.547, pm_half_deg=89.453
+opamp ss_high temp=85: supply_ua=62.559, bias_v=0.80177, tail_margin_mv=363.09, a0_db=60.626, ugf_hz=2.0817e+07, f_third_hz=7.9621e+06, phase_third_deg=-105.61, gbw_mhz=20.817, pm_third_deg=74.391, f_half_hz=1.2463e+07, phase_half_deg=-94.543, pm_half_deg=85.457
+opamp ff_low temp=-40: supply_ua=61.927, bias_v=0.62115, tail_margin_mv=187.49, a0_db=64.488, ugf_hz=3.6066e+07, f_third_hz=1.415e+07, phase_third_deg=-109.26, gbw_mhz=36.066, pm_third_deg=70.741, f_half_hz=2.2755e+07, phase_half_deg=-95.482, pm_half_deg=84.518
+opamp ff_low temp=27: supply_ua=62.023, bias_v=0.63846, tail_margin_mv=201.49, a0_db=62.483, ugf_hz=2.7714e+07, f_third_hz=1.124e+07, phase_third_deg=-111.48, gbw_mhz=27.714, pm_third_deg=68.521, f_half_hz=1.7738e+07, phase_half_deg=-99.701, pm_half_deg=80.299
+opamp ff_low temp=85: supply_ua=62.164, bias_v=0.66263, tail_margin_mv=223.71, a0_db=59.679, ugf_hz=2.2849e+07, f_third_hz=9.4344e+06, phase_third_deg=-113.26, gbw_mhz=22.849, pm_third_deg=66.74, f_half_hz=1.4787e+07, phase_half_deg=-102.84, pm_half_deg=77.162
+opamp ff_cold temp=-40: supply_ua=63.175, bias_v=0.86044, tail_margin_mv=426.16, a0_db=64.55, ugf_hz=3.6906e+07, f_third_hz=1.4462e+07, phase_third_deg=-109.22, gbw_mhz=36.906, pm_third_deg=70.776, f_half_hz=2.3316e+07, phase_half_deg=-95.178, pm_half_deg=84.822
+opamp ff_cold temp=27: supply_ua=63.141, bias_v=0.87765, tail_margin_mv=440.08, a0_db=62.557, ugf_hz=2.8233e+07, f_third_hz=1.1457e+07, phase_third_deg=-111.49, gbw_mhz=28.233, pm_third_deg=68.511, f_half_hz=1.8107e+07, phase_half_deg=-99.506, pm_half_deg=80.494
+opamp ff_cold temp=85: supply_ua=63.199, bias_v=0.90172, tail_margin_mv=462.26, a0_db=59.77, ugf_hz=2.3226e+07, f_third_hz=9.5993e+06, phase_third_deg=-113.3, gbw_mhz=23.226, pm_third_deg=66.704, f_half_hz=1.5054e+07, phase_half_deg=-102.7, pm_half_deg=77.297
+opamp ff_wcs temp=-40: supply_ua=61.927, bias_v=0.62115, tail_margin_mv=187.49, a0_db=64.488, ugf_hz=3.6097e+07, f_third_hz=1.2163e+07, phase_third_deg=-99.777, gbw_mhz=36.097, pm_third_deg=80.223, f_half_hz=1.9988e+07, phase_half_deg=-84.791, pm_half_deg=95.209
+opamp ff_wcs temp=27: supply_ua=62.023, bias_v=0.63846, tail_margin_mv=201.49, a0_db=62.483, ugf_hz=2.6138e+07, f_third_hz=9.5599e+06, phase_third_deg=-103.02, gbw_mhz=26.137, pm_third_deg=76.977, f_half_hz=1.5173e+07, phase_half_deg=-90.48, pm_half_deg=89.52
+opamp ff_wcs temp=85: supply_ua=62.164, bias_v=0.66263, tail_margin_mv=223.71, a0_db=59.679, ugf_hz=2.0946e+07, f_third_hz=7.9893e+06, phase_third_deg=-105.45, gbw_mhz=20.946, pm_third_deg=74.55, f_half_hz=1.2502e+07, phase_half_deg=-94.523, pm_half_deg=85.477
+opamp ss_bcs temp=-40: supply_ua=61.128, bias_v=0.52535, tail_margin_mv=93.262, a0_db=64.739, ugf_hz=3.4957e+07, f_third_hz=1.3811e+07, phase_third_deg=-109.5, gbw_mhz=34.958, pm_third_deg=70.498, f_half_hz=2.2165e+07, phase_half_deg=-95.758, pm_half_deg=84.242
+opamp ss_bcs temp=27: supply_ua=61.303, bias_v=0.54041, tail_margin_mv=104.66, a0_db=62.624, ugf_hz=2.6966e+07, f_third_hz=1.0968e+07, phase_third_deg=-111.62, gbw_mhz=26.966, pm_third_deg=68.38, f_half_hz=1.7301e+07, phase_half_deg=-99.905, pm_half_deg=80.095
+opamp ss_bcs temp=85: supply_ua=61.482, bias_v=0.5627, tail_margin_mv=124.75, a0_db=60.554, ugf_hz=2.2348e+07, f_third_hz=9.2352e+06, phase_third_deg=-113.34, gbw_mhz=22.348, pm_third_deg=66.663, f_half_hz=1.4467e+07, phase_half_deg=-102.92, pm_half_deg=77.076
+opamp ss_hot: supply_ua=61.482, bias_v=0.5627, tail_margin_mv=124.75, a0_db=60.554, ugf_hz=2.0409e+07, f_third_hz=7.8115e+06, phase_third_deg=-105.64, gbw_mhz=20.409, pm_third_deg=74.363, f_half_hz=1.2208e+07, phase_half_deg=-94.773, pm_half_deg=85.227
+opamp ss_high: supply_ua=62.457, bias_v=0.76464, tail_margin_mv=331.68, a0_db=64.784, ugf_hz=3.5759e+07, f_third_hz=1.2164e+07, phase_third_deg=-100.03, gbw_mhz=35.76, pm_third_deg=79.969, f_half_hz=2.0001e+07, phase_half_deg=-84.784, pm_half_deg=95.216
+opamp ff_low: supply_ua=62.164, bias_v=0.66263, tail_margin_mv=223.71, a0_db=59.679, ugf_hz=2.2849e+07, f_third_hz=9.4344e+06, phase_third_deg=-113.26, gbw_mhz=22.849, pm_third_deg=66.74, f_half_hz=1.4787e+07, phase_half_deg=-102.84, pm_half_deg=77.162
+opamp ff_cold: supply_ua=63.175, bias_v=0.86044, tail_margin_mv=426.16, a0_db=64.55, ugf_hz=3.6906e+07, f_third_hz=1.4462e+07, phase_third_deg=-109.22, gbw_mhz=36.906, pm_third_deg=70.776, f_half_hz=2.3316e+07, phase_half_deg=-95.178, pm_half_deg=84.822
+opamp ff_wcs: supply_ua=62.164, bias_v=0.66263, tail_margin_mv=223.71, a0_db=59.679, ugf_hz=2.0946e+07, f_third_hz=7.9893e+06, phase_third_deg=-105.45, gbw_mhz=20.946, pm_third_deg=74.55, f_half_hz=1.2502e+07, phase_half_deg=-94.523, pm_half_deg=85.477
+opamp ss_bcs: supply_ua=61.128, bias_v=0.52535, tail_margin_mv=93.262, a0_db=64.739, ugf_hz=3.4957e+07, f_third_hz=1.3811e+07, phase_third_deg=-109.5, gbw_mhz=34.958, pm_third_deg=70.498, f_half_hz=2.2165e+07, phase_half_deg=-95.758, pm_half_deg=84.242
 bank ss_hot: c_code0_pf=1.5876, loss_code0_mrad=0.025211, leak_code0_mrad=0.025058, ron_code0_mrad=0.00016545, c_code13_pf=2.0274, loss_code13_mrad=0.1816, leak_code13_mrad=0.01393, ron_code13_mrad=0.16769, c_code28_pf=2.5349, loss_code28_mrad=0.2946, leak_code28_mrad=0.0058844, ron_code28_mrad=0.28871, c_code31_pf=2.6364, loss_code31_mrad=0.31199, leak_code31_mrad=0.0046478, ron_code31_mrad=0.30733, step_ff=33.834, span_low=0.78305, span_high=1.3004
 bank ss_high: c_code0_pf=1.587, loss_code0_mrad=0.011262, leak_code0_mrad=0.011085, ron_code0_mrad=0.00017159, c_code13_pf=2.0266, loss_code13_mrad=0.10299, leak_code13_mrad=0.0075639, ron_code13_mrad=0.095416, c_code28_pf=2.5338, loss_code28_mrad=0.16924, leak_code28_mrad=0.0050251, ron_code28_mrad=0.1642, c_code31_pf=2.6352, loss_code31_mrad=0.17944, leak_code31_mrad=0.004636, ron_code31_mrad=0.17479, step_ff=33.813, span_low=0.7831, span_high=1.3003
 bank ff_low: c_code0_pf=1.307, loss_code0_mrad=0.051374, leak_code0_mrad=0.051185, ron_code0_mrad=0.00021665, c_code13_pf=1.6677, loss_code13_mrad=0.14475, leak_code13_mrad=0.026388, ron_code13_mrad=0.11839, c_code28_pf=2.0839, loss_code28_mrad=0.21229, leak_code28_mrad=0.0084252, ron_code28_mrad=0.20386, c_code31_pf=2.1672, loss_code31_mrad=0.2227, leak_code31_mrad=0.0056615, ron_code31_mrad=0.21703, step_ff=27.746, span_low=0.78372, span_high=1.2995
@@ -83,11 +83,11 @@ row phase_trimmed, met on the schematic: 90.2596 deg (at least 88.5, at most 91.
 row irr_trimmed, met on the schematic: 50.3938 dB (at least 35) at ss_bcs temp=27; 6 values from 50.394 to 54.355
 row irr_temperature, met on the schematic: 42.4832 dB (at least 30) at ss_bcs temp=-40; 12 values from 42.483 to 49.219
 row ratio_flatness, met on the schematic: 0.0961294 dB (at most 0.15) at ss_high temp=85; 18 values from 0.077092 to 0.096129
-row pm_allpass, met on the schematic: 75.7736 deg (at least 60) at ss_bcs temp=85; 18 values from 75.774 to 90.995
-row pm_buffer, met on the schematic: 74.2411 deg (at least 60) at ss_bcs temp=85; 18 values from 74.241 to 90.88
-row pm_summer, met on the schematic: 65.6654 deg (at least 60) at ff_cold temp=85; 18 values from 65.665 to 79.729
-row opamp_gbw, met on the schematic: 20.4084 MHz (at least 15) at ss_hot temp=85; 18 values from 20.408 to 36.904
-row tail_saturation, met on the schematic: 93.2539 mV (at least 0) at ss_bcs; 6 values from 93.254 to 426.15
+row pm_allpass, met on the schematic: 75.7735 deg (at least 60) at ss_bcs temp=85; 18 values from 75.773 to 90.995
+row pm_buffer, met on the schematic: 74.2411 deg (at least 60) at ss_bcs temp=85; 18 values from 74.241 to 90.879
+row pm_summer, met on the schematic: 65.6658 deg (at least 60) at ff_cold temp=85; 18 values from 65.666 to 79.73
+row opamp_gbw, met on the schematic: 20.4093 MHz (at least 15) at ss_hot temp=85; 18 values from 20.409 to 36.906
+row tail_saturation, met on the schematic: 93.2619 mV (at least 0) at ss_bcs; 6 values from 93.262 to 426.16
 row phase_fine, met on the schematic: 90.2596 deg (at least 89.5, at most 90.5) at ff_cold temp=27; 6 values from 89.995 to 90.26
 Not a sign-off. Schematic of opamp, bias_tree, feedback, cap_bank; runs in build/crossings/spec
 ```
