@@ -27,9 +27,17 @@ xdut top trim0 trim1 trim2 trim3 trim4 vdd 0 cap_bank
 let two_pi = 2 * 3.14159265358979
 
 * CODE 0
+* A failed operating point becomes a transient one, so the pull-ups are checked
+* to hold the off switches' middle nodes at vdd.
+let middle = 0
 op
 let supply = v(vdd)
 set supply = "$&supply"
+let middle = v(xdut.middle4_1)
+if middle < 0.9 * supply
+  echo "error: operating point failed, middle node of an off unit at $&middle V"
+  quit 1
+end
 ac lin 4 0.5meg 2meg
 let y = -i(vtop) / v(top)
 let angle = real(y) / imag(y)
@@ -85,6 +93,11 @@ echo "ron_code28_mrad = $&ron_code28_mrad"
 alter vtrim0 dc = $supply
 alter vtrim1 dc = $supply
 op
+let middle = v(xdut.middle4_1)
+if middle > 0.1 * $supply
+  echo "error: operating point failed, middle node of an on unit at $&middle V"
+  quit 1
+end
 ac lin 4 0.5meg 2meg
 let y = -i(vtop) / v(top)
 let angle = real(y) / imag(y)

@@ -1,5 +1,5 @@
 .subckt cap_bank top trim0 trim1 trim2 trim3 trim4 vdd vss
-.param unit_side=4.52u $ 31.37 fF, one 31.05 fF step after the off residual
+.param unit_side=4.52u $ 31.37 fF, one 30.8 fF step after the off residual
 .param odd_length=2.46u
 
 * FIXED PART
@@ -59,7 +59,7 @@ XCodd top vss cap_cmim w={unit_side} l={odd_length} $ remainder below one unit
 * while the bit is off. The device at the bottom plate then leaks only until the
 * floating plate has risen enough to turn it hard off, so the off bits stop loading C1.
 * A single sg13_lv_nmos left 17 mrad of loss at code 0, ff and 85 C.
-* Every unit has its own bottom plate node and switch, drawn beside the unit, because
+* Every unit has its own bottom plate node and switch, drawn under its plate, because
 * an off bit's bottom node capacitance sits in series with its units and shrinks the
 * step. A bus joining the spread units of a bit put up to 120 fF there.
 

@@ -4,5 +4,5 @@ The first feedback networks had the second pin of every MIM at ap_inn (Ca, Cb an
 
 - Cause: the plate order was never chosen. The kit's cap_cmim model has no plate capacitance, so no schematic run could show it.
 - Fix: every MIM of both networks now has its top plate on ap_inn or buf_inn and its bottom plate on the driven node (in_i, ap_out, in_q, buf_out), so the networks stay identical. The bottom-plate capacitance goes in as marked loads on those nodes (14.8 fF on each input, 13.7 fF on each output), where the 1 kohm sources and the op-amp outputs drive it. The summer's lead capacitor has its top plate on the summing node and a 3.3 fF load on out. The op-amp's Miller capacitor already had its bottom plate on out.
-- The networks stay schematics, so these loads are estimates and not extracted. The trim bench at tt (schematic) gives the same image rejection within 0.1 dB after the change.
+- The networks stay schematics, so these loads are estimates and not extracted. The trim bench at tt (schematic, `signoff sim`) gave 49.86 dB of image rejection before the change and 49.78 dB after it, in a run that also had the new bank switch.
 - Cn is sized again from the core's extraction, which gives the op-amp input's share of ap_inn (`doc/notes/cn-in-circuit.md`).
