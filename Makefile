@@ -8,12 +8,12 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: python-packages typ corners crossings mismatch trim test pytest signoff layout pex layout-png model datasheet clean
+.PHONY: python-packages typ corners crossings mismatch trim test pytest signoff layout pex layout-png model-osdi model datasheet clean
 
 # PYTHON PACKAGES
 # Installed at the versions that CI pins, and only when one is missing.
 python-packages:
-	@$(PYTHON) -c "import numpy, pytest" 2> /dev/null || \
+	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2> /dev/null || \
 		$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore \
 		-r requirements.txt
 
@@ -66,7 +66,7 @@ test: pytest signoff
 pytest: python-packages
 	$(PYTHON) -m pytest -q tests
 
-signoff: python-packages layout
+signoff: python-packages layout model-osdi
 	status=0; for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		$(SIGNOFF) run $$config || status=1; \
@@ -84,9 +84,33 @@ pex: layout
 layout-png: layout
 	$(KLAYOUT) -r layout/render.py -rd gds=build/layout/core.gds -rd png=doc/layout.png -rd pdk_root=$(PDK_ROOT)
 
-# NOT BUILT YET, listed in signoff/pending
-model datasheet:
-	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+# VERILOG-A MODEL
+# Compiled from source, never committed. The model bench refuses a build older than its source.
+MODEL_OSDI := build/model/rakwa.osdi
+
+$(MODEL_OSDI): model/rakwa.va
+	mkdir -p build/model
+	openvaf model/rakwa.va -o $@
+
+model-osdi: $(MODEL_OSDI)
+
+# The model bench at every corner, then the long records on the fitted model.
+# The record is written whether or not every run passes, and the target then fails.
+model: python-packages layout model-osdi
+	mkdir -p doc/results
+	-$(SIGNOFF) sim $(CONFIG) model --corner tt,ss,ff --out build/model/bench > build/model/bench.log 2>&1
+	$(PYTHON) -m rakwa.model_records build/model/bench.log build/model/bench build/model/records \
+		doc/results/model.md doc/results/model.json doc/results/model-irr.png
+
+# DATASHEET
+# Reads the last signoff run of $(CONFIG) and the model results, and makes its own noise,
+# offset and temperature runs in build/datasheet with DATASHEET_CONFIG, three simulations at once.
+datasheet: DATASHEET_CONFIG ?= $(CONFIG)
+datasheet: DATASHEET_MODEL ?= doc/results/model.json
+datasheet: OFFSET_SAMPLES ?= 200
+datasheet: python-packages layout
+	$(PYTHON) -m rakwa.datasheet --config $(DATASHEET_CONFIG) --model $(DATASHEET_MODEL) \
+		--samples $(OFFSET_SAMPLES) --jobs 3 --signoff $(SIGNOFF)
 
 clean:
 	rm -rf build spec

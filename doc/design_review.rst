@@ -35,8 +35,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - DR5
      - A model built from R1 and the bank alone misses the fixed node capacitance and is 2.5 to 5 degrees off.
      - high for the model row
-     - R1 C1 for each code is to be fitted from an AC run of the all-pass section in place.
-     - model_agreement, pending until the model is built.
+     - C1 for each code is fitted from an AC run of the all-pass section in place, together with R1's own capacitance and the op-amp's input capacitance, and the model carries the node capacitances of the compensated networks (doc/notes/model-opamp-input-capacitance.md, doc/notes/model-bank-coupling.md).
+     - model_agreement at every corner, over all 32 codes (model bench in `signoff run`, extracted core): at most 0.023 degree.
    * - DR6
      - The largest input was never applied.
      - medium

@@ -80,21 +80,40 @@ def missing_blocks(netlist: Path) -> list[str]:
     return [block for block in BLOCKS if block not in defined]
 
 
-def circuit(corner: Corner, title: str) -> str:
-    """Title, models, netlists, the instance and its loads; sources are added by each bench."""
-    schematics = missing_blocks(corner.netlist)
+def includes(corner: Corner, title: str, blocks: list[str]) -> list[str]:
+    """Title, models, the sign-off netlist and the schematics of those blocks that it lacks."""
+    schematics = [block for block in missing_blocks(corner.netlist) if block in blocks]
     lines = [f"* {title}",
              f".include {corner.header}",
              f".include {corner.netlist}"]
     if schematics:
         lines.append("* Blocks from their schematics: " + ", ".join(schematics))
-    lines += [f".include {ROOT / 'design' / (block + '.sp')}" for block in schematics]
+    return lines + [f".include {ROOT / 'design' / (block + '.sp')}" for block in schematics]
+
+
+def main(measure) -> int:
+    """A command bench: measure at the sign-off corner and print every figure."""
+    for name, value in measure(corner_from_env()).items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def circuit(corner: Corner, title: str) -> str:
+    """Title, models, netlists, the instance and its loads; sources are added by each bench."""
+    lines = includes(corner, title, BLOCKS)
     lines += [f".include {ROOT / path}" for path in UPPER_LEVELS]
     lines += [
         f".options {spice_options()}",
         "",
         "* DEVICE UNDER TEST",
         "xdut in_i in_q vcm ibias trim0 trim1 trim2 trim3 trim4 out vdd 0 rakwa",
+    ]
+    return "\n".join(lines) + "\n" + surroundings()
+
+
+def surroundings() -> str:
+    """The next stage, source impedances, bias pin, temperature sense and trim pins."""
+    lines = [
         "",
         "* NEXT STAGE ON THE OUTPUT",
         "cload out 0 2p",

@@ -132,12 +132,5 @@ def measure(corner: bench.Corner) -> dict[str, float]:
     }
 
 
-def main() -> int:
-    corner = bench.corner_from_env()
-    for name, value in measure(corner).items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(bench.main(measure))

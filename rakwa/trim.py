@@ -55,21 +55,21 @@ def set_code(vdd: float, code: int) -> list[str]:
             for bit, level in enumerate(bench.code_bits(code))]
 
 
-def ac_pair(tag: str, analysis: str) -> list[str]:
+def ac_pair(tag: str, analysis: str, ap: str = "xdut.ap_out", buf: str = "xdut.buf_out") -> list[str]:
     """Two AC runs, one for each input, each written to its own table."""
     return [
         "alter vsi ac = 1",
         "alter vsq ac = 0",
         analysis,
         "let vi = v(si)",
-        "let ap = v(xdut.ap_out)",
+        f"let ap = v({ap})",
         "let outv = v(out)",
         f"wrdata {tag}_i.txt vi ap outv",
         "alter vsi ac = 0",
         "alter vsq ac = 1",
         analysis,
         "let vq = v(sq)",
-        "let buf = v(xdut.buf_out)",
+        f"let buf = v({buf})",
         "let outv = v(out)",
         f"wrdata {tag}_q.txt vq buf outv",
     ]
@@ -181,12 +181,5 @@ def measure(corner: bench.Corner) -> dict[str, float]:
     return result
 
 
-def main() -> int:
-    corner = bench.corner_from_env()
-    for name, value in measure(corner).items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(bench.main(measure))

@@ -1,0 +1,66 @@
+Rakwa output offset at the typical code 13
+
+* SUPPLY AND BIAS
+vdd vdd 0 dc {vdd}
+ibias vdd ibias dc 5u
+ribias vdd ibias 20meg
+cibias ibias 0 0.2p
+
+* INPUTS AT COMMON MODE
+vcm vcm_src 0 dc 0.35
+rvcm vcm_src vcm 100
+vsi si 0 dc 0.35
+rsi si in_i 1k
+vsq sq 0 dc 0.35
+rsq sq in_q 1k
+
+* TRIM AT THE TYPICAL CODE 13
+vtrim0 trim0_src 0 dc {vdd}
+vtrim1 trim1_src 0 dc 0
+vtrim2 trim2_src 0 dc {vdd}
+vtrim3 trim3_src 0 dc {vdd}
+vtrim4 trim4_src 0 dc 0
+rtrim0 trim0_src trim0 1k
+rtrim1 trim1_src trim1 1k
+rtrim2 trim2_src trim2 1k
+rtrim3 trim3_src trim3 1k
+rtrim4 trim4_src trim4 1k
+
+* DEVICE UNDER TEST
+.include ../design/summer.sp
+.include ../design/rakwa.sp
+xdut in_i in_q vcm ibias trim0 trim1 trim2 trim3 trim4 out vdd 0 rakwa
+
+* NEXT STAGE ON THE OUTPUT
+cload out 0 2p
+rload out vcm 100k
+
+.control
+* A failed operating point leaves the output or a virtual ground far from vcm. The
+* virtual grounds may sit a few mV apart under mismatch, so they are held to 20 mV.
+op
+let output_v = v(out)
+let common_v = v(vcm)
+let allpass_v = v(xdut.ap_inn) - v(in_i)
+let buffer_v = v(xdut.buf_inn) - v(vcm)
+let summer_v = v(xdut.xsum.sum_inn) - v(vcm)
+if abs(output_v - common_v) > 0.1
+  echo "error: operating point failed, the output sits at $&output_v V"
+  quit 1
+end
+if (abs(allpass_v) > 0.02) | (abs(buffer_v) > 0.02) | (abs(summer_v) > 0.02)
+  echo "error: operating point failed, virtual grounds off by $&allpass_v $&buffer_v $&summer_v V"
+  quit 1
+end
+let idd_ua = -1e6 * i(vdd)
+if (idd_ua < 100) | (idd_ua > 330)
+  echo "error: operating point failed, supply current $&idd_ua uA"
+  quit 1
+end
+let offset_mv = 1e3 * (output_v - common_v)
+echo "offset_mv = $&offset_mv"
+echo "idd_ua = $&idd_ua"
+quit 0
+.endc
+
+.end

@@ -15,6 +15,8 @@ The core (both op-amps, R1 and the C1 bank with its switches) is drawn by `layou
 
 ## Results
 
+The datasheet, [`doc/datasheet.md`](doc/datasheet.md), collects these figures as minimum, typical and maximum with their sources, together with noise, offset over mismatch, the trim range and the main curves.
+
 The figures below come from `signoff run signoff/rakwa.toml` as CI runs it (rows over samples) and from `make corners` (the same benches at each corner with no mismatch), with the kit's corner models: tt (1.2 V, 27 C), ss (1.08 V, -40 C, res and cap wcs) and ff (1.32 V, 85 C, res and cap bcs). Rows that name a temperature are run at it on every corner. Where a row spans corners, the worst figure is given with its place. In the netlist column, "extracted core" means the core from its extracted layout (Magic, capacitance only) with the other blocks from their schematics, and "op-amp schematic" means the op-amp alone from its schematic.
 
 | Row | Limit | Figure | Where | Netlist |
@@ -33,7 +35,8 @@ The figures below come from `signoff run signoff/rakwa.toml` as CI runs it (rows
 | Whole channel image rejection, typical | at least 35 dB | 50.6 dB | tt | extracted core |
 | Whole channel image rejection, every corner | at least 30 dB | 45.1 dB | ss | extracted core |
 | Supply current, bias reference included | at most 330 uA | 192 uA | tt | extracted core |
-| Model against transistors | at most 0.3 deg | not built | see `signoff/pending` | |
+| Model against transistors, I/Q phase, all 32 codes | at most 0.3 deg | 0.023 deg | ss (0.015 at ff) | extracted core against the model |
+| Model op-amps' least unity-gain frequency (own row) | at least 15 MHz | 21.1 MHz | ff at 85 C | model, fitted on the extracted core |
 | Image rejection over mismatch (stretch) | at least 40 dB | 47.8 dB | tt, 30 samples | extracted core |
 | Phase within 0.5 deg (stretch) | 89.5 to 90.5 deg | 89.68 to 90.26 deg | tt and ff | extracted core |
 
@@ -47,11 +50,17 @@ Trim codes and untrimmed figures at 27 C (trim bench, extracted core, `make corn
 
 The whole channel (channel bench, extracted core, `make corners`) gives 78.7 mV peak of wanted output at tt, an untrimmed output offset of 0.15 mV without mismatch (0.26 mV at ss, 0.41 mV at ff), and 192 uA from the supply. Its image rejection at tt (50.6 dB) agrees with the trim bench's AC figure (51.7 dB) within 1.1 dB. The long mismatch run (`make mismatch`, extracted core, tt, 27 C) ran all 200 samples, with a gain error of -0.45 to +0.45 % at mean and 3 sigma, at least 47.8 dB of image rejection and a trimmed phase of 89.53 to 90.42 degrees. It is recorded in `doc/results/mismatch.md`.
 
+The Verilog-A model (`model/rakwa.va`, described in `doc/model.md`) is fitted at each corner by the model bench from block runs at that corner: the op-amp open loop, the resistor networks at DC, the all-pass in place over every code and the buffer in place. It then runs at every code beside the transistors' own trim search. Over all 32 codes it is within 0.023 degree of the transistors' I/Q phase at 1 MHz. `make model` records it at every corner and runs image rejection from 0.5 to 2 MHz on the model over 1000 mismatch draws, in `doc/results/model.md`. Those are model results. The datasheet, `doc/datasheet.md`, is built by `make datasheet` from the last `signoff run`, the model record and short runs of its own.
+
+Planted faults are patches in `tests/faults/` that `signoff run` applies to a copy. In `signoff/rakwa.toml`, ca_without_cn (Ca sized as Cb alone) is a listed miss on irr_trimmed and is caught on ratio_flatness, and miller_cap_oversized (the op-amp's Miller capacitor entered with its side doubled) is caught on opamp_gbw on the transistors and on model_unity_gain, the model's fitted op-amps. A third entry of that patch is aimed at the goal on the model's figure, which `signoff` refuses, so it stays open in `signoff/pending` with a reason starting with "tool:". In `signoff/core.toml`, r1_end_open (R1 left open at the bank) is caught by LVS.
+
+Rakwa has no logic. The trim code is held on its five pins, so no logic flow, logic bench or slack check is built.
+
 The six crossings of the ranges (slow MOS hot, and at 1.32 V and cold; fast MOS at 1.08 V and hot, and cold; each MOS corner against the opposite passives) are run by `make crossings` (the opamp, stability, trim and bank benches, extracted core, no mismatch) and recorded in `doc/results/crossings.md`. Every row that those benches serve is met there, at worst 42.5 dB of image rejection over temperature and 74.2 degrees of buffer phase margin (both with slow MOS and bcs passives).
 
 ## Use
 
-The project needs ngspice 45, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off command, which also runs DRC, LVS and extraction. Only SIGNOFF PASS from `signoff` is signed off. What is not met or not built yet is listed in `signoff/pending`. The remaining set-up (make, patch, git, numpy and pytest) is installed by `.ci/run`, and every make target that runs Python installs numpy and pytest from `requirements.txt` when they are missing:
+The project needs ngspice 45, OpenVAF, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off command, which also runs DRC, LVS and extraction. Only SIGNOFF PASS from `signoff` is signed off. What is not met or not built yet is listed in `signoff/pending`. The remaining set-up (make, patch, git and the Python packages numpy, pytest and matplotlib) is installed by `.ci/run`, and every make target that runs Python installs the packages from `requirements.txt` when one is missing:
 
 ```
 bash .ci/run      # set-up, then the tests
@@ -64,9 +73,9 @@ The test command, which CI runs, is:
 make test
 ```
 
-It runs pytest, draws the core, and then runs `signoff run` on each configuration in `signoff/`: `signoff/rakwa.toml` holds every row of the specification, and `signoff/core.toml` holds the drawn core's DRC, LVS, extraction and its own row.
+It runs pytest, draws the core, compiles the model, and then runs `signoff run` on each configuration in `signoff/`: `signoff/rakwa.toml` holds every row of the specification, and `signoff/core.toml` holds the drawn core's DRC, LVS, extraction and its own row.
 
-Other targets are `make layout` (build/layout/core.gds, never committed), `make pex` (the extracted core), `make layout-png` (`doc/layout.png`), `make corners` (`doc/results/corners.txt`), `make crossings` (`doc/results/crossings.md`), `make mismatch` (200 samples, recorded in `doc/results/mismatch.md` with any failures) and `make trim CORNER=ss` (the code table at 27 C). `make model` and `make datasheet` are not built yet.
+Other targets are `make layout` (build/layout/core.gds, never committed), `make pex` (the extracted core), `make layout-png` (`doc/layout.png`), `make corners` (`doc/results/corners.txt`), `make crossings` (`doc/results/crossings.md`), `make mismatch` (200 samples, recorded in `doc/results/mismatch.md` with any failures), `make trim CORNER=ss` (the code table at 27 C), `make model-osdi` (`build/model/rakwa.osdi`), `make model` (the model bench at every corner and the long model records in `doc/results/model.md`) and `make datasheet` (`doc/datasheet.md`, after `make test` and `make model`).
 
 ## Layout of the project
 
@@ -74,11 +83,12 @@ Other targets are `make layout` (build/layout/core.gds, never committed), `make 
 |---|---|
 | `design/` | one SPICE subcircuit a block: bias_tree, opamp, cap_bank, feedback (leaves), core (drawn), summer, rakwa |
 | `layout/` | KLayout scripts of the drawn core and its blocks (opamp, bank, r1, core) and the picture script |
-| `benches/` | plain ngspice decks: opamp (open loop), stability (Tian's loop gain in place), cap_bank (the bank's loss at four codes) |
-| `rakwa/` | the measurement package and the trim and channel benches, which are command benches |
+| `benches/` | plain ngspice decks: opamp (open loop), stability (Tian's loop gain in place), cap_bank (the bank's loss at four codes), noise and offset (for the datasheet) |
+| `model/` | the Verilog-A model |
+| `rakwa/` | the measurement package, the fit of the model, the datasheet generator, and the trim, channel and model benches, which are command benches |
 | `signoff/` | the configurations of the whole IP and of the drawn core, their locked rows and the pending list |
 | `crossings/` | the configuration of the crossing corners, outside CI |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review table, design notes, recorded results |
+| `doc/` | datasheet, model description, design review table, design notes, recorded results |
 
 References are cited by title: Design and simulation of 90 degree phase shifter (K. Miura, K. Sasaki, H. Inoue, Akita University, in Japanese), and LSI design techniques for a highly-sensitive variable-bandwidth three-phase software-defined wireless receiver (M. Ugajin, N. Itoh, Nippon Institute of Technology, in Japanese).
