@@ -36,7 +36,7 @@ The figures below come from `signoff run signoff/rakwa.toml` as CI runs it (rows
 | Whole channel image rejection, every corner | at least 30 dB | 45.1 dB | ss | extracted core |
 | Supply current, bias reference included | at most 330 uA | 192 uA | tt | extracted core |
 | Model against transistors, I/Q phase, all 32 codes | at most 0.3 deg | 0.023 deg | ss (0.015 at ff) | extracted core against the model |
-| Model op-amps' least unity-gain frequency (own row) | at least 15 MHz | 21.1 MHz | ff at 85 C | model, fitted on the extracted core |
+| Model op-amps' least unity-gain frequency (own row) | at least 15 MHz | 21.1 MHz | ff at 85 C | model, fitted in place (extracted core, summer schematic) |
 | Image rejection over mismatch (stretch) | at least 40 dB | 47.8 dB | tt, 30 samples | extracted core |
 | Phase within 0.5 deg (stretch) | 89.5 to 90.5 deg | 89.68 to 90.26 deg | tt and ff | extracted core |
 

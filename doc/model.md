@@ -31,7 +31,7 @@ The model bench runs these blocks at the run corner and temperature, through `$S
 
 The fit is linear least squares except for cres, which is found by a golden-section search. The bench then runs its own transistor search (the trim bench's deck), runs the fitted model in the same surroundings at every code, and prints `phase_delta_deg`, the largest difference of the I/Q phase at 1 MHz over all 32 codes, with every fitted parameter. It also prints `unity_gain_mhz`, the least unity-gain frequency of the model's op-amps, which the row model_unity_gain and a goal hold at the op-amp GBW limit of 15 MHz.
 
-The op-amps are fitted in place rather than taken from the open-loop run, because in place they differ by up to 2 % in gain and 1.5 degrees in phase at 1 MHz, and that left the model 0.06 degree off (`doc/notes/model-opamp-in-place.md`).
+The op-amps are fitted in place rather than taken from the open-loop run, because in place they differ by up to 2.5 % in gain and 1.5 degrees in phase at 1 MHz, and that left the model 0.06 degree off (`doc/notes/model-opamp-in-place.md`).
 
 ## Agreement
 
