@@ -1,9 +1,17 @@
 Rakwa output noise at the typical code 13
 
-* SUPPLY AND BIAS
+* SUPPLY
 vdd vdd 0 dc {vdd}
-ibias vdd ibias dc 5u
-ribias vdd ibias 20meg
+
+* BIAS GENERATOR OF THE RECEIVER
+* A kit PMOS mirror output on its own supply, as every bench of the IP feeds ibias
+vgen gen_vdd 0 dc {vdd}
+igen gen_vdd gen_n dc 5u
+xgen_n gen_n gen_n 0 0 sg13_lv_nmos w=4u l=12u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xgen_sink gen_ref gen_n 0 0 sg13_lv_nmos w=4u l=12u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xgen_ref gen_ref gen_ref gen_vdd gen_vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xgen_out gen_out gen_ref gen_vdd gen_vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+vgen_meter gen_out ibias dc 0
 cibias ibias 0 0.2p
 
 * INPUTS AT COMMON MODE
@@ -26,10 +34,16 @@ rtrim2 trim2_src trim2 1k
 rtrim3 trim3_src trim3 1k
 rtrim4 trim4_src trim4 1k
 
+* EN HIGH, SIDE LOW
+ven en_src 0 dc {vdd}
+vside side_src 0 dc 0
+ren en_src en 1k
+rside side_src side 1k
+
 * DEVICE UNDER TEST
 .include ../design/summer.sp
 .include ../design/rakwa.sp
-xdut in_i in_q vcm ibias trim0 trim1 trim2 trim3 trim4 out vdd 0 rakwa
+xdut in_i in_q vcm ibias trim0 trim1 trim2 trim3 trim4 en side out vdd 0 rakwa
 
 * NEXT STAGE ON THE OUTPUT
 cload out 0 2p

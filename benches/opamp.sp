@@ -17,7 +17,8 @@ rservo out servo 1g
 cservo servo ref 1
 eservo inn 0 servo 0 1
 
-xdut cm inn out bias vdd 0 opamp
+* en high, the op-amp running
+xdut cm inn out bias vdd vdd 0 opamp
 
 * SUMMER LOAD
 cload out 0 2p

@@ -6,11 +6,21 @@
 * the probe current from the op-amp side to the network. The loop gain is
 * T = (Tv Ti - 1)/(Tv + Ti + 2).
 
-* SUPPLY, BIAS AND INPUTS
+* SUPPLY
 vdd vdd 0 dc {vdd}
-ibias vdd ibias dc 5u
-ribias vdd ibias 20meg
+
+* BIAS GENERATOR OF THE RECEIVER
+* A kit PMOS mirror output on its own supply, as every bench of the IP feeds ibias
+vgen gen_vdd 0 dc {vdd}
+igen gen_vdd gen_n dc 5u
+xgen_n gen_n gen_n 0 0 sg13_lv_nmos w=4u l=12u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xgen_sink gen_ref gen_n 0 0 sg13_lv_nmos w=4u l=12u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xgen_ref gen_ref gen_ref gen_vdd gen_vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xgen_out gen_out gen_ref gen_vdd gen_vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+vgen_meter gen_out ibias dc 0
 cibias ibias 0 0.2p
+
+* INPUTS
 vcm vcm_src 0 dc 0.35
 rvcm vcm_src vcm 100
 vsi si 0 dc 0.35
@@ -25,10 +35,15 @@ vtrim2 trim2 0 dc {vdd}
 vtrim3 trim3 0 dc {vdd}
 vtrim4 trim4 0 dc 0
 
+* EN HIGH, SIDE LOW
+ven en 0 dc {vdd}
+vside side 0 dc 0
+
 * THE CIRCUIT, AS IN THE TOP LEVEL
-xbias ibias bias_ap bias_buf bias_sum vdd 0 bias_tree
-xcore in_i ap_inn ap_amp buf_inn buf_amp vcm trim0 trim1 trim2 trim3 trim4 bias_ap bias_buf vdd 0 core
-xfb in_i in_q ap_inn ap_out buf_inn buf_out 0 feedback
+xside in_i in_q ap_in buf_in side vdd 0 side_select
+xbias ibias bias_ap bias_buf bias_sum en vdd 0 bias_tree
+xcore ap_in ap_inn ap_amp buf_inn buf_amp vcm trim0 trim1 trim2 trim3 trim4 bias_ap bias_buf en vdd 0 core
+xfb ap_in buf_in ap_inn ap_out buf_inn buf_out 0 feedback
 cw_bias_ap bias_ap 0 5f
 cw_bias_buf bias_buf 0 5f
 cw_bias_sum bias_sum 0 10f
@@ -43,7 +58,7 @@ iprobe_buf 0 buf_amp dc 0 ac 0
 * SUMMER, OPENED AT ITS AMPLIFIER OUTPUT
 * Device for device the summer subcircuit, whose amplifier output is internal.
 * The test suite compares these lines, wire loads included, with the summer block.
-xsum_amp vcm sum_inn sum_amp bias_sum vdd 0 opamp
+xsum_amp vcm sum_inn sum_amp bias_sum en vdd 0 opamp
 vprobe_sum out sum_amp dc 0 ac 0
 iprobe_sum 0 sum_amp dc 0 ac 0
 xrp1 ap_out rp1 0 rppd w=1u l=38.65u b=0
@@ -84,7 +99,9 @@ cw_amp_bias bias_sum 0 3f
 cbp_out out 0 3.3f  ; bottom plate of the lead capacitor
 
 * NEXT STAGE
-cload out 0 2p
+* The load is a parameter for the sweep of make load-sweep.
+.param cload = 2p
+cload out 0 {cload}
 rload out vcm 100k
 
 .control

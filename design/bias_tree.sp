@@ -1,17 +1,27 @@
-.subckt bias_tree ibias bias_ap bias_buf bias_sum vdd vss
-* vdd is not used by the NMOS mirrors. It stays on the port list so that every bias
-* tree instance is wired the same way.
+.subckt bias_tree ibias bias_ap bias_buf bias_sum en vdd vss
+
+* ENABLE INVERTER
+* en is a static pin, so the inverter is long and slow for low leakage.
+XMenp enb en vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static pin, leakage only
+XMenn enb en vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static pin, leakage only
+
+* INPUT SWITCH AND PULL-DOWN
+* With en low the pin is opened, so the bias generator drives an open pin and stops
+* at its own rail, and the mirror gate line goes to vss.
+XMsw ibias en mirror vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ passes 5 uA at ss, -40 C, 1.08 V with the pin below vdd - 0.2 V
+XMoff mirror enb vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ off leakage well under 0.1% of 5 uA at ff, 85 C
 
 * INPUT DIODE
-XMdiode ibias ibias vss vss sg13_lv_nmos w=4u l=12u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ about 0.48 V at 5 uA, tt
+XMdiode mirror mirror vss vss sg13_lv_nmos w=4u l=12u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ about 0.48 V at 5 uA, tt
 
 * MIRROR OUTPUTS
-XMap bias_ap ibias vss vss sg13_lv_nmos w=4u l=12u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1:1, long L for rout and matching
-XMbuf bias_buf ibias vss vss sg13_lv_nmos w=4u l=12u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1:1, long L for rout and matching
-XMsum bias_sum ibias vss vss sg13_lv_nmos w=4u l=12u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1:1, long L for rout and matching
+XMap bias_ap mirror vss vss sg13_lv_nmos w=4u l=12u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1:1, long L for rout and matching
+XMbuf bias_buf mirror vss vss sg13_lv_nmos w=4u l=12u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1:1, long L for rout and matching
+XMsum bias_sum mirror vss vss sg13_lv_nmos w=4u l=12u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1:1, long L for rout and matching
 
 * WIRE LOAD
 Cwire_ibias ibias vss 20f $ wire load
+Cwire_mirror mirror vss 5f $ wire load
 Cwire_ap bias_ap vss 20f $ wire load
 Cwire_buf bias_buf vss 20f $ wire load
 Cwire_sum bias_sum vss 20f $ wire load

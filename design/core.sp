@@ -1,10 +1,10 @@
-.subckt core in_i ap_inn ap_out buf_inn buf_out vcm trim0 trim1 trim2 trim3 trim4 bias_ap bias_buf vdd vss
+.subckt core in_i ap_inn ap_out buf_inn buf_out vcm trim0 trim1 trim2 trim3 trim4 bias_ap bias_buf en vdd vss
 * Drawn in layout/core.py. It carries no wire loads, because LVS refuses them and the
 * extraction gives the real ones.
 
 * OP-AMPS, identical and side by side
-xap ap_inp ap_inn ap_out bias_ap vdd vss opamp
-xbuf vcm buf_inn buf_out bias_buf vdd vss opamp
+xap ap_inp ap_inn ap_out bias_ap en vdd vss opamp
+xbuf vcm buf_inn buf_out bias_buf en vdd vss opamp
 
 * R1, 8 x 10 kohm
 * rppd for drift (170 ppm/K), the same units as the 100 kohm networks

@@ -58,8 +58,10 @@ xca10 ap_inn in_i cap_cmim w=7.07u l=7.07u
 xcan ap_inn in_i cap_cmim w=5.5u l=5.5u  ; Cn, 47 fF
 
 * BUFFER INPUT RESISTOR RIN
-* The same units as Ra plus a short segment. With the 1 kohm source in front,
-* Rf/(Rin + 1 kohm) then matches the all-pass path's source division at 1 MHz.
+* The same units as Ra plus a short segment. With the 1 kohm source and the side
+* switch in front, Rf/(Rin + 1 kohm + Ron) then matches the all-pass path's source
+* division at 1 MHz. Ron is about 12 ohm at tt, which asks about 1.7 ohm more of Rin,
+* since the all-pass path is 0.14% per kohm more sensitive to source resistance.
 xri1 in_q ri1 vss rppd w=1u l=38.65u b=0
 xri2 ri1 ri2 vss rppd w=1u l=38.65u b=0
 xri3 ri2 ri3 vss rppd w=1u l=38.65u b=0
@@ -70,7 +72,7 @@ xri7 ri6 ri7 vss rppd w=1u l=38.65u b=0
 xri8 ri7 ri8 vss rppd w=1u l=38.65u b=0
 xri9 ri8 ri9 vss rppd w=1u l=38.65u b=0
 xri10 ri9 ri10 vss rppd w=1u l=38.65u b=0
-xrix ri10 buf_inn vss rppd w=1u l=0.5u b=0  ; about 200 ohm with contacts
+xrix ri10 buf_inn vss rppd w=1u l=0.505u b=0  ; about 200 ohm with contacts, 5 nm for the side switch
 
 * BUFFER FEEDBACK RESISTOR RF, 10 x 10 kohm
 xrf1 buf_inn rf1 vss rppd w=1u l=38.65u b=0

@@ -1,9 +1,15 @@
-.subckt opamp inp inn out bias vdd vss
+.subckt opamp inp inn out bias en vdd vss
 
 * BIAS
 xmbias bias bias vdd vdd sg13_lv_pmos w=10u l=2u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u  ; 5 uA diode, long L for mirror accuracy
 xmtail tail bias vdd vdd sg13_lv_pmos w=40u l=2u ng=8 as=8.5p ad=6.8p ps=53.4u pd=42.72u  ; 4x diode, 20 uA
 xmload out bias vdd vdd sg13_lv_pmos w=70u l=2u ng=14 as=13.6p ad=11.9p ps=85.44u pd=74.76u  ; 7x diode, 35 uA
+
+* POWER-DOWN
+* With en low the bias line goes to vdd, which turns off the diode, the tail and the
+* output load together. The mirror load then pulls x low and the output NMOS is off,
+* so the output is high impedance and rests where the networks hold it.
+xmpd bias en vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; long L keeps off leakage into the 5 uA line small
 
 * INPUT PAIR
 * The pair bulk is tied to the tail node. Body effect would raise the source

@@ -1,7 +1,7 @@
-.subckt summer ap_out buf_out vcm out bias_sum vdd vss
+.subckt summer ap_out buf_out vcm out bias_sum en vdd vss
 
 * AMPLIFIER
-xamp vcm sum_inn out bias_sum vdd vss opamp
+xamp vcm sum_inn out bias_sum en vdd vss opamp
 
 * INPUT RESISTOR FROM THE ALL-PASS, 10 x 10 kohm
 * the two inputs weight the paths, so they use the feedback pair's units

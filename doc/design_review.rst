@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. The first landing (schematic, every block built) was reviewed the same way, with the netlists read against the kit's extraction rules and the corners rerun at a few crossings. The faults that they could show, and what was done about each, are below (DR9 onward from the first landing). No limit of the specification was eased.
+The plan was reviewed before design work by reviewers who had no part in it. The first landing (schematic, every block built) was reviewed the same way, with the netlists read against the kit's extraction rules and the corners rerun at a few crossings, and so was the plan change that adds power-down, image-side select and the whole drawn block. The faults that they could show, and what was done about each, are below (DR9 onward from the first landing, DR14 onward from the plan change). No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,43 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - medium
      - The op-amp and the bank carry no loads, the core's came out when it was drawn, and the summer's op-amp keeps its pin loads at the summer's level.
      - LVS of the core in `signoff run signoff/core.toml`, and the test that compares the stability bench's summer with the summer block.
+   * - DR14
+     - Every bench fed ibias from an ideal 5 uA source on the IP's vdd. With en low and the tree's input switch open, the pin rose to 5.5 V (junction breakdown) or 1.57 V, and the off current read about 5 uA.
+     - high
+     - Every bench of the IP models the receiver's bias generator as a kit PMOS mirror output (4/4 um pair, 5 uA reference) on its own supply source at the bench's vdd, so an opened pin stops at that rail. The off current is the IP's vdd source alone, and the channel bench adds the current into ibias to its supply current, so the bias reference still counts there.
+     - The off bench at every corner (idd_off, idd_off_typical), which fails when v(ibias) leaves 0 to vdd + 0.1 V.
+   * - DR15
+     - The side-high image rejection taken from side-low AC runs is the reciprocal, -51.7 dB at tt.
+     - medium
+     - The trim bench makes a second run at the picked code with side at vdd, and only those runs go through the side-high formula |H_I - j H_Q|^2 / |H_I + j H_Q|^2.
+     - The phasor tests ((j, 1) at most -40 dB, (1, j) at least 40 dB, the reciprocal on one pair) and irr_side_high at every corner.
+   * - DR16
+     - On the whole drawn block a long top-level wire on ap_inn could take the gain match past 1 % while macro_irr_trimmed still reads about 48 dB.
+     - medium
+     - Belongs to the whole block, which is not drawn yet: signoff/macro.toml is to hold the trim bench's phase, flatness and gain error within 0.6 % on the whole extraction, with Cn sized from it.
+     - Not built yet, listed in signoff/pending.
+   * - DR17
+     - A Tian probe at the summer cell's out port would sit outside its loop once the summer is drawn.
+     - medium
+     - Belongs to the whole block: the drawn summer brings its amplifier output out as its own port. Until then the stability bench opens the summer's loop on its schematic copy.
+     - Not built yet, listed in signoff/pending.
+   * - DR18
+     - design/rakwa.sp carries ideal wire loads, which LVS of a drawn top cell refuses.
+     - low
+     - Belongs to the whole block: the top's estimated loads move to a file that only the benches include.
+     - Not built yet, listed in signoff/pending.
+   * - DR19
+     - At ss, -40 C and 1.08 V a 10 um side switch has about 1 kohm at 0.43 V.
+     - low
+     - Each of the four side switches is 100 um (ten fingers of 10/0.13 um).
+     - side_switch_ohm at every corner, from the route deck at 0.27 and 0.43 V (benches/side_switch.sp), and side_switch_off on the off routes.
+   * - DR20
+     - With another mismatch seed one trim run of 30 stopped on a 1.001e-6 move of the temperature sense current, because the check allowed 1e-9 against a reltol of 1e-4.
+     - medium
+     - The check allows half a degree (8.5e-5), set by the 1.7e-4 that 1 C moves the sense current.
+     - Tests on both sides of the tolerance (tests/test_benches.py), and make mismatch at the default draw and at SEED=11, recorded in doc/results.
+   * - DR21
+     - Into 5 pF the summer's phase margin is 50.7 degrees at ff and 85 C.
+     - low
+     - The datasheet states the largest load capacitance that keeps 60 degrees at every corner and temperature.
+     - make load-sweep, recorded in doc/results/load-sweep.csv.

@@ -13,7 +13,7 @@ from draw import Drawing
 WIRE = 0.3                  # Metal2 to Metal4 wires between blocks
 TRACK = 1.5                 # um between channel tracks
 AMP_X = 4.0                 # left edge of the all-pass op-amp
-AMP_GAP = 8.0               # channel between the two op-amps
+AMP_GAP = 9.0               # channel between the two op-amps
 R1_GAP = 6.0                # R1 beside the bank
 
 
@@ -135,14 +135,15 @@ def draw(drawing, labels=True):
     ports = {"in_i": ("Metal3", right - 0.5, start.y)}
 
     # OP-AMP PINS UP THE CHANNELS
-    def channel(pins, pin_name, x, net):
+    def channel(pins, pin_name, x, net, end=port_y):
         layer, box = pins[pin_name]
         pin = box.center()
         edge = box.left if x < box.left else box.right
         core.wire(layer, x, pin.y, edge, pin.y)
         core.via(x, pin.y, layer, "Metal4")
-        core.wire("Metal4", x, pin.y, x, port_y)
-        ports[net] = ("Metal4", x, port_y - 0.5)
+        core.wire("Metal4", x, pin.y, x, end)
+        if net:
+            ports[net] = ("Metal4", x, end - 0.5)
 
     channel(ap_pins, "inn", AMP_X - 2 * TRACK, "ap_inn")
     channel(ap_pins, "bias", AMP_X - 3 * TRACK, "bias_ap")
@@ -151,6 +152,15 @@ def draw(drawing, labels=True):
     channel(buf_pins, "inn", buf_x - 2 * TRACK, "buf_inn")
     channel(buf_pins, "bias", buf_x - 3 * TRACK, "bias_buf")
     channel(buf_pins, "out", buf_x + amp_width + TRACK, "buf_out")
+
+    # EN, BOTH OP-AMPS TO ONE PORT
+    en_y = vdd_y + TRACK
+    en_tracks = AMP_X - 4 * TRACK, buf_x - 4 * TRACK
+    channel(ap_pins, "en", en_tracks[0], "en")
+    channel(buf_pins, "en", en_tracks[1], None, end=en_y)
+    for x in en_tracks:
+        core.via(x, en_y, "Metal3", "Metal4")
+    core.wire("Metal3", en_tracks[0], en_y, en_tracks[1], en_y)
 
     # PORTS
     for name in ("trim0", "trim1", "trim2", "trim3", "trim4"):

@@ -168,6 +168,23 @@ def draw(drawing, labels=False):
     out_top = supply.track(3.5, drains(order, "L"))
     drawing.box(cell, "NWell", 0.56, 33.89, 63.64, 41.34)
 
+    # POWER-DOWN SWITCH
+    # The diode's gate bar lies between the switch and the supply row, so the source
+    # reaches vdd in Metal2 on the bias unit's own source strip.
+    bias_source = 2 * order.index("B") + 3
+    switch = Row(drawing, cell, "pmos", 1, 0.5, 1, supply.strip(bias_source) - 1.03, 31.9)
+    switch.extend(0, bias_bar)
+    drawing.box(cell, "NWell", switch.x - 0.31, switch.top, switch.x + 1.49, 33.89)  # joins the supply well
+    en_gate = switch.bar([0], -1)
+    en_x, en_y = switch.x - 0.46, 32.9
+    drawing.segment(cell, "Metal1", en_x, en_gate, switch.gate(0), en_gate, BAR)
+    drawing.via(cell, en_x, en_gate, "Metal1", "Metal2")
+    drawing.segment(cell, "Metal2", en_x, en_gate, en_x, en_y, WIRE)
+    source_low, source_high = switch.y + 0.5, supply.y + 0.5
+    for y in (source_low, source_high):
+        drawing.via(cell, switch.strip(1), y, "Metal1", "Metal2")
+    drawing.segment(cell, "Metal2", switch.strip(1), source_low, switch.strip(1), source_high, WIRE)
+
     # COMPENSATION
     drawing.place(cell, drawing.device("rppd", w=um(0.5), l=um(9), b=0), 29.0, x_gate + 0.28)
     zc = x_gate + 0.28 + 9.28
@@ -222,6 +239,7 @@ def draw(drawing, labels=False):
     drawing.segment(cell, "Metal3", 0.12, inp_y, lower.strip(2), inp_y, WIRE)
     drawing.via(cell, supply.strip(2), bias_bar, "Metal1", "Metal2")
     drawing.segment(cell, "Metal2", 0.12, bias_bar, supply.strip(2), bias_bar, WIRE)
+    drawing.segment(cell, "Metal2", 0.12, en_y, en_x, en_y, WIRE)
     drawing.via(cell, 2.0, 40.6, "Metal1", "Metal3")
     drawing.via(cell, 2.0, rail + 0.5, "Metal1", "Metal3")
     drawing.segment(cell, "Metal3", output.strip(1), out_low, right_edge - 0.12, out_low, WIRE)
@@ -230,6 +248,7 @@ def draw(drawing, labels=False):
         "inp": ("Metal3", pya.DBox(0, inp_y - 0.25, 0.7, inp_y + 0.25)),
         "inn": ("Metal3", pya.DBox(0, inn_low - 0.25, 0.7, inn_low + 0.25)),
         "bias": ("Metal2", pya.DBox(0, bias_bar - 0.25, 0.7, bias_bar + 0.25)),
+        "en": ("Metal2", pya.DBox(0, en_y - 0.25, 0.7, en_y + 0.25)),
         "out": ("Metal3", pya.DBox(right_edge - 0.7, out_low - 0.25, right_edge, out_low + 0.25)),
         "vdd": ("Metal3", pya.DBox(1.65, 40.4, 2.35, top_edge)),
         "vss": ("Metal3", pya.DBox(1.65, 0, 2.35, rail + 0.7)),

@@ -1,4 +1,5 @@
-from .phasor import codes_to_ends, flatness_db, gain_error_pct, irr_db, phase_difference_deg, pick_code
+from .phasor import (codes_to_ends, flatness_db, gain_error_pct, irr_db, irr_side_high_db, phase_difference_deg,
+                     pick_code)
 from .spectrum import channel_irr_db, mean, separate, tone
 from .spice import MissingFigure, SimulationError, figure, figures, read_table, run
 
@@ -12,6 +13,7 @@ __all__ = [
     "flatness_db",
     "gain_error_pct",
     "irr_db",
+    "irr_side_high_db",
     "mean",
     "phase_difference_deg",
     "pick_code",

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # Blocks that a configuration may leave out of its netlist. The drawn core's own
 # configuration lists the core alone, so the bench brings the schematics around it.
-BLOCKS = ["core", "bias_tree", "opamp", "cap_bank", "feedback"]
+BLOCKS = ["core", "bias_tree", "opamp", "cap_bank", "feedback", "side_select"]
 
 # Levels above the blocks, never drawn
 UPPER_LEVELS = ["design/summer.sp", "design/rakwa.sp"]
@@ -23,11 +23,13 @@ BITS = 5
 TYPICAL_CODE = 13
 TRIM_TEMP = 27.0
 RAMP_S = 1e-6              # supply and bias ramp from zero
+BIAS_A = 5e-6              # reference current of the bias generator
 
 # Sense resistor that only reports the simulator's temperature
 # (rppd tc1 170 ppm/K, tc2 0.4 ppm/K2).
 SENSE_TC1 = 170e-6
 SENSE_TC2 = 0.4e-6
+SAME_TEMPERATURE_RTOL = 0.5 * SENSE_TC1
 
 
 def spice_options(config: Path = ROOT / "signoff" / "rakwa.toml") -> str:
@@ -106,13 +108,13 @@ def circuit(corner: Corner, title: str) -> str:
         f".options {spice_options()}",
         "",
         "* DEVICE UNDER TEST",
-        "xdut in_i in_q vcm ibias trim0 trim1 trim2 trim3 trim4 out vdd 0 rakwa",
+        "xdut in_i in_q vcm ibias trim0 trim1 trim2 trim3 trim4 en side out vdd 0 rakwa",
     ]
     return "\n".join(lines) + "\n" + surroundings()
 
 
 def surroundings() -> str:
-    """The next stage, source impedances, bias pin, temperature sense and trim pins."""
+    """The next stage, source impedances, bias pin, temperature sense and CMOS pins."""
     lines = [
         "",
         "* NEXT STAGE ON THE OUTPUT",
@@ -123,9 +125,6 @@ def surroundings() -> str:
         f"rsi si in_i {SOURCE_OHM:g}",
         f"rsq sq in_q {SOURCE_OHM:g}",
         "rvcm vcm_src vcm 100",
-        # The receiver's bias generator is a PMOS mirror output: finite output
-        # resistance and some pin capacitance.
-        "ribias vdd ibias 20meg",
         "cibias ibias 0 0.2p",
         "",
         "* TEMPERATURE SENSE",
@@ -133,7 +132,53 @@ def surroundings() -> str:
         "xsense sense 0 0 rppd w=1u l=38.65u b=0",
     ]
     lines += [f"rtrim{bit} trim{bit}_src trim{bit} 1k" for bit in range(BITS)]
+    lines += ["ren en_src en 1k", "rside side_src side 1k"]
     return "\n".join(lines) + "\n"
+
+
+def bias_generator(ramp: bool = False) -> list[str]:
+    """The receiver's bias generator, a kit PMOS mirror output on its own supply.
+
+    With en low the IP opens its bias pin, so an ideal current source there would
+    break down a junction. The mirror output stops at its own rail instead, and
+    the IP's current is then the vdd source's alone. vgen_meter reads what flows
+    into the pin.
+
+    The reference enters through an NMOS mirror, because an ideal current drawn
+    straight out of the PMOS diode has no path while source stepping holds the
+    rail low, and source stepping then fails.
+    """
+    if ramp:
+        supply = f"vgen gen_vdd 0 pwl(0 0 {RAMP_S:g} {{vdd}})"
+        reference = f"igen gen_vdd gen_n pwl(0 0 {RAMP_S:g} {BIAS_A:g})"
+    else:
+        supply = "vgen gen_vdd 0 dc {vdd}"
+        reference = f"igen gen_vdd gen_n dc {BIAS_A:g}"
+    # The NMOS pair is long, because its drains sit up to 0.2 V apart.
+    nmos = "w=4u l=12u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u"
+    pmos = "w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u"
+    return [
+        "",
+        "* BIAS GENERATOR OF THE RECEIVER",
+        supply,
+        reference,
+        f"xgen_n gen_n gen_n 0 0 sg13_lv_nmos {nmos}",
+        f"xgen_sink gen_ref gen_n 0 0 sg13_lv_nmos {nmos}",
+        f"xgen_ref gen_ref gen_ref gen_vdd gen_vdd sg13_lv_pmos {pmos}",
+        f"xgen_out gen_out gen_ref gen_vdd gen_vdd sg13_lv_pmos {pmos}",
+        "vgen_meter gen_out ibias dc 0",
+    ]
+
+
+def mode_sources(vdd: float, en: int = 1, side: int = 0, ramp: bool = False) -> list[str]:
+    """Drivers of en and side, at 0 or vdd behind the 1 kohm of surroundings()."""
+    lines = []
+    for name, level in (("en", en), ("side", side)):
+        if ramp:
+            lines.append(f"v{name} {name}_src 0 pwl(0 0 {RAMP_S:g} {level * vdd:g})")
+        else:
+            lines.append(f"v{name} {name}_src 0 dc {level * vdd:g}")
+    return lines
 
 
 def sense_ratio_expected(temp: float, reference: float = TRIM_TEMP) -> float:
@@ -144,14 +189,24 @@ def sense_ratio_expected(temp: float, reference: float = TRIM_TEMP) -> float:
     return factor(reference) / factor(temp)
 
 
+def check_same_temperature(current_ref: float, current_run: float) -> None:
+    """Fail when two runs meant to be at one temperature are not.
+
+    1 C moves the sense current by 1.7e-4, and a solution within reltol = 1e-4
+    moves it by about 1e-6, so a move of half a degree is held as a change.
+    """
+    seen = current_run / current_ref
+    if abs(seen - 1) > SAME_TEMPERATURE_RTOL:
+        raise RuntimeError(f"sense current moved by {seen - 1:.3e} with no temperature change")
+
+
 def check_temperature(current_ref: float, current_run: float, temp: float) -> None:
     """Fail when a temperature change inside one ngspice run did not take effect."""
+    if temp == TRIM_TEMP:
+        check_same_temperature(current_ref, current_run)
+        return
     expected = sense_ratio_expected(temp)
     seen = current_run / current_ref
-    if temp == TRIM_TEMP:
-        if abs(seen - 1) > 1e-9:
-            raise RuntimeError(f"sense current moved by {seen - 1:.3e} with no temperature change")
-        return
     # Contacts have their own coefficient, so only direction and size are held.
     if (seen - 1) * (expected - 1) <= 0 or not 0.5 < (seen - 1) / (expected - 1) < 2.0:
         raise RuntimeError(

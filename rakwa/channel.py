@@ -14,15 +14,7 @@ SETTLED_MEAN_V = 0.5e-3
 
 def search_deck(corner: bench.Corner) -> str:
     text = bench.circuit(corner, "Rakwa channel trim search")
-    sources = [
-        "",
-        "* SOURCES",
-        "vdd vdd 0 dc {vdd}",
-        f"vcm vcm_src 0 dc {bench.VCM:g}",
-        f"vsi si 0 dc {bench.VCM:g} ac 1",
-        f"vsq sq 0 dc {bench.VCM:g} ac 0",
-        "ibias vdd ibias dc 5u",
-    ] + trim.trim_sources(corner.vdd, bench.TYPICAL_CODE)
+    sources = trim.ac_sources(corner.vdd, bench.TYPICAL_CODE)
     control = [".control"] + trim.SEARCH_SETUP
     control += trim.search_lines(corner.vdd)
     control += ["quit 0", ".endc", ".end"]
@@ -57,34 +49,52 @@ def invert_image() -> list[str]:
     ]
 
 
+def exchange_tones(image_sign: int, vdd: float) -> list[str]:
+    """Side high, with the tone below the LO wanted and the one above it as the image.
+
+    I = A cos(w t) + s A cos(w t) and Q = A sin(w t) - s A sin(w t), s the image's sign.
+    """
+    amplitude = bench.TONE_V
+    return [
+        f"alter @vside[pwl] = [ 0 0 {bench.RAMP_S:g} {vdd:g} ]",
+        f"alter @vwq[sin] = [ 0 {amplitude:g} {bench.FREQ:g} 0 0 0 ]",
+        f"alter @vmi[sin] = [ 0 {image_sign * amplitude:g} {bench.FREQ:g} 0 0 90 ]",
+        f"alter @vmq[sin] = [ 0 {-image_sign * amplitude:g} {bench.FREQ:g} 0 0 0 ]",
+    ]
+
+
+def transient_run(analysis: str, number: int) -> list[str]:
+    return [
+        analysis,
+        "let outv = v(out)",
+        # The bias reference counts in the supply current, as the receiver's generator feeds it
+        "let supply = -i(vdd) + i(vgen_meter)",
+        f"wrdata tran_{number}.txt outv supply",
+    ]
+
+
 def transient_deck(corner: bench.Corner, code: int) -> str:
     text = bench.circuit(corner, "Rakwa channel transient")
     sources = [
         "",
-        "* SUPPLY AND BIAS RAMP FROM ZERO",
+        "* SUPPLY RAMP FROM ZERO",
         f"vdd vdd 0 pwl(0 0 {bench.RAMP_S:g} {{vdd}})",
-        f"ibias vdd ibias pwl(0 0 {bench.RAMP_S:g} 5u)",
         f"vcm vcm_src 0 dc {bench.VCM:g}",
+    ] + bench.bias_generator(ramp=True) + [
         "",
         "* TONES",
     ] + tone_lines(+1) + trim.trim_sources(corner.vdd, code, ramp=True)
+    sources += bench.mode_sources(corner.vdd, ramp=True)
     analysis = f"tran {STEP_S:g} {STOP_S:g} 0 {STEP_S:g}"
     control = [
         ".control",
         "set wr_vecnames",
         "set wr_singlescale",
-        "save out si sq vdd#branch",
-        analysis,
-        "let outv = v(out)",
-        "let supply = -i(vdd)",
-        "wrdata tran_1.txt outv supply",
-    ] + invert_image() + [
-        analysis,
-        "let outv = v(out)",
-        "let supply = -i(vdd)",
-        "wrdata tran_2.txt outv supply",
-        "quit 0", ".endc", ".end",
-    ]
+        "save out si sq vdd#branch vgen_meter#branch",
+    ] + transient_run(analysis, 1) + invert_image() + transient_run(analysis, 2)
+    control += exchange_tones(+1, corner.vdd) + transient_run(analysis, 3)
+    control += exchange_tones(-1, corner.vdd) + transient_run(analysis, 4)
+    control += ["quit 0", ".endc", ".end"]
     return text + "\n".join(sources) + "\n" + "\n".join(control) + "\n"
 
 
@@ -105,9 +115,7 @@ def output_phasor(time: np.ndarray, out: np.ndarray) -> complex:
 def measure(corner: bench.Corner) -> dict[str, float]:
     search_folder = corner.folder / "search"
     search_folder.mkdir(exist_ok=True)
-    path = search_folder / "search.sp"
-    path.write_text(search_deck(corner))
-    spice.run(path, search_folder)
+    _, retried = trim.run_stepped(search_folder / "search.sp", search_folder, search_deck(corner))
     code, _ = trim.search(search_folder)
 
     tran_folder = corner.folder / "transient"
@@ -116,9 +124,10 @@ def measure(corner: bench.Corner) -> dict[str, float]:
     path.write_text(transient_deck(corner, code))
     spice.run(path, tran_folder)
 
-    runs = [spice.read_table(tran_folder / f"tran_{run}.txt") for run in (1, 2)]
+    runs = [spice.read_table(tran_folder / f"tran_{run}.txt") for run in (1, 2, 3, 4)]
     phasors = [output_phasor(np.real(run["time"]), np.real(run["outv"])) for run in runs]
     wanted, image = spectrum.separate(phasors[0], phasors[1])
+    wanted_high, image_high = spectrum.separate(phasors[2], phasors[3])
     first = runs[0]
     time = np.real(first["time"])
     offset = spectrum.mean(time, np.real(first["outv"]), WINDOW_START_S, WINDOW_CYCLES, bench.FREQ)
@@ -129,6 +138,9 @@ def measure(corner: bench.Corner) -> dict[str, float]:
         "offset_mv": (offset - bench.VCM) * 1e3,
         "idd_ua": supply * 1e6,
         "code": code,
+        "irr_side_high_db": spectrum.channel_irr_db(wanted_high, image_high),
+        "wanted_side_high_mv": abs(wanted_high) * 1e3,
+        "gmin_reruns": retried,
     }
 
 

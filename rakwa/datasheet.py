@@ -13,6 +13,7 @@ import tomllib
 from collections.abc import Mapping
 from dataclasses import dataclass
 from pathlib import Path
+from string import Template
 
 import numpy as np
 
@@ -22,9 +23,11 @@ ROOT = bench.ROOT
 CONFIG = Path("signoff/rakwa.toml")
 LIMITS = Path("signoff/rakwa.limits.toml")
 SIGNOFF_RUN = Path("build/signoff/rakwa")
+CORE_CONFIG = Path("signoff/core.toml")
 CORE_REPORT = Path("build/signoff/core/report.json")
 CORE_GDS = Path("build/layout/core.gds")
 MODEL_RESULTS = Path("doc/results/model.json")
+LOAD_SWEEP = Path("doc/results/load-sweep.csv")
 LAYOUT_PICTURE = Path("doc/layout.png")
 README = Path("README.md")
 DESIGN_TOP = Path("design/rakwa.sp")
@@ -32,6 +35,7 @@ OUTPUT = Path("doc/datasheet.md")
 PLOTS = Path("doc/datasheet")
 RUNS = Path("build/datasheet")
 SCRIPT = "rakwa/datasheet.py"
+TEMPLATE = Path(__file__).with_name("datasheet_template.md")
 
 CORNERS = ["tt", "ss", "ff"]
 TYPICAL = "tt"
@@ -52,6 +56,8 @@ NOISE_FIGURES = ["idd_ua", "resistor_ohm", "noise_1mhz_nv", "noise_uv", "resisto
 TRIM_FIGURES = ["code", "codes_below", "codes_above", "phase_deg", "irr_db", "gain_error_pct",
                 "flatness_db", "phase_untrimmed_deg", "irr_untrimmed_db"]
 CHANNEL_FIGURES = ["irr_db", "wanted_mv", "offset_mv", "idd_ua", "code"]
+LOAD_HEADER = ["load_pf", "corner", "temp_c", "pm_allpass_deg", "pm_buffer_deg", "pm_summer_deg"]
+LOAD_MARGINS = {"pm_allpass_deg": "pm_allpass", "pm_buffer_deg": "pm_buffer", "pm_summer_deg": "pm_summer"}
 
 PINS = {
     "in_i": ("input", "analog", "I path input, from the I mixer"),
@@ -63,6 +69,8 @@ PINS = {
     "trim2": ("input", "static logic", "C1 bank bit 2"),
     "trim3": ("input", "static logic", "C1 bank bit 3"),
     "trim4": ("input", "static logic", "C1 bank bit 4 (MSB)"),
+    "en": ("input", "CMOS logic", "high runs the IP, low powers it down"),
+    "side": ("input", "CMOS logic", "low keeps the tone above the LO (the signal convention), high the tone below"),
     "out": ("output", "analog", "IF output with the image removed"),
     "vdd": ("supply", "power", "supply"),
     "vss": ("supply", "ground", "ground"),
@@ -224,16 +232,23 @@ def read_table_status(path: Path) -> dict[str, str]:
     return status
 
 
-def read_limits(path: Path) -> tuple[dict[str, dict], dict[str, dict]]:
-    try:
-        data = tomllib.loads(read_text(path, "specification rows"))
-    except tomllib.TOMLDecodeError as error:
-        raise DatasheetError(f"{path} is not TOML: {error}") from error
-    rows = {row["name"]: row for row in data.get("spec", [])}
-    corners = {corner["name"]: corner for corner in data.get("corner", [])}
+def read_spec(paths) -> tuple[dict[str, dict], dict[str, dict]]:
+    """[[spec]] rows and [[corner]] entries of the locked limits and of the project's own configuration."""
+    rows: dict[str, dict] = {}
+    corners: dict[str, dict] = {}
+    for path in paths:
+        try:
+            data = tomllib.loads(read_text(path, "specification rows"))
+        except tomllib.TOMLDecodeError as error:
+            raise DatasheetError(f"{path} is not TOML: {error}") from error
+        for key, found in (("spec", rows), ("corner", corners)):
+            for entry in data.get(key, []):
+                if entry.get("name") in found:
+                    raise DatasheetError(f"{path} names the {key} {entry.get('name')} a second time")
+                found[entry.get("name")] = entry
     missing = [name for name in CORNERS if name not in corners]
     if missing:
-        raise DatasheetError(f"{path} has no corner {', '.join(missing)}")
+        raise DatasheetError(f"{', '.join(map(str, paths))} define no corner {', '.join(missing)}")
     return rows, corners
 
 
@@ -257,6 +272,55 @@ def read_codes(path: Path) -> dict[int, dict[str, float]]:
     if len(picked) != 1:
         raise DatasheetError(f"{path} marks {len(picked)} codes as picked, not one")
     return table
+
+
+def read_load_sweep(path: Path, limits: Mapping[str, float]) -> dict:
+    """Largest swept load with every phase margin at its limit, at every corner and temperature.
+
+    limits holds the least margin of each column. A load counts only if every smaller swept load passes too.
+    """
+    lines = [line for line in read_text(path, "load sweep").splitlines()
+             if line.strip() and not line.startswith("#")]
+    if not lines or lines[0].split(",") != LOAD_HEADER:
+        raise DatasheetError(f"{path} does not start with the header {','.join(LOAD_HEADER)}")
+    margins: dict[float, dict[tuple[str, float], dict[str, float]]] = {}
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            load, corner, temp, *numbers = line.split(",")
+            load, point = float(load), (corner, float(temp))
+            found = dict(zip(LOAD_HEADER[3:], map(float, numbers), strict=True))
+        except ValueError:
+            raise DatasheetError(f"{path} line {number} cannot be read: {line}") from None
+        if not all(math.isfinite(value) for value in [load, point[1], *found.values()]):
+            raise DatasheetError(f"{path} line {number} is not finite: {line}")
+        if point in margins.setdefault(load, {}):
+            raise DatasheetError(f"{path} has {load:g} pF at {corner} and {point[1]:g} C twice")
+        margins[load][point] = found
+    if not margins:
+        raise DatasheetError(f"{path} holds no load")
+
+    places = set().union(*margins.values())
+    for load, points in margins.items():
+        absent = [corner for corner in CORNERS if corner not in {place[0] for place in points}]
+        if absent:
+            raise DatasheetError(f"{path} has no run at {load:g} pF and corner {', '.join(absent)}")
+        if set(points) != places:
+            missing = sorted(places - set(points))
+            raise DatasheetError(f"{path} has no run at {load:g} pF and {missing[0][0]}, {missing[0][1]:g} C")
+
+    largest = None
+    for load in sorted(margins):
+        if any(value < limits[column] for values in margins[load].values() for column, value in values.items()):
+            break
+        largest = load
+    if largest is None:
+        raise DatasheetError(f"no load in {path} keeps every phase margin at its limit")
+    return {"load_pf": largest, "corners": sorted({place[0] for place in places}, key=corner_order),
+            "temps": sorted({place[1] for place in places}), "limits": dict(limits), "path": Path(path)}
+
+
+def corner_order(name: str) -> tuple[int, str]:
+    return (CORNERS.index(name) if name in CORNERS else len(CORNERS), name)
 
 
 def read_model(path: Path) -> dict:
@@ -498,6 +562,7 @@ class Row:
 
 def place_words(where: str) -> str:
     """'tt temp=85' as 'tt, 85 C' and 'tt sample 26' as 'tt, sample 26'."""
+    where = where.rstrip("'")
     corner = where.split()[0].rstrip(",")
     temp = re.search(r"temp=(-?[\d.]+)", where)
     sample = re.search(r"sample (\d+)", where)
@@ -527,13 +592,13 @@ class SignoffFigures:
     unchanged() must hold before the datasheet is written.
     """
 
-    def __init__(self, runs: Path, limits: Path):
+    def __init__(self, runs: Path, spec_files=(LIMITS, CONFIG)):
         self.runs = runs
         self.report = read_report(runs)
         self.digest = hashlib.sha256((runs / "report.json").read_bytes()).hexdigest()
         self.values = read_values(runs / "spec" / "values.csv")
         self.status = read_table_status(runs / "spec" / "table.md")
-        self.rows, self.corners = read_limits(limits)
+        self.rows, self.corners = read_spec(spec_files)
         self.netlists = {(folder.parent.name, folder.name): netlist_of(folder)
                          for folder in sorted((runs / "spec").glob("*/*")) if folder.is_dir()}
         self.trim = {corner: log_figures(run_folder(runs, "trim", f"{corner} temp=27") / "command.log",
@@ -614,31 +679,36 @@ def statistic_row(parameter, conditions, unit, digits, values, limit, netlist, r
                (mean + 3 * sigma, "mean + 3 sigma"), limit, netlist, run, status)
 
 
-def electrical_rows(signoff: SignoffFigures, model: dict, offset: dict) -> dict[str, list[Row]]:
-    trim_logs = signoff.trim
-    channel_logs = signoff.channel
-    codes = signoff.codes
-    trim_net = signoff.netlist("trim", [f"{corner} temp=27" for corner in CORNERS])
-    channel_net = signoff.netlist("channel", CORNERS)
-
-    # The logs and the table must be the one run
+def check_one_run(signoff: SignoffFigures) -> None:
+    """The logs, the code tables and values.csv must come from the one sign-off run."""
     for corner in CORNERS:
-        if abs(trim_logs[corner]["phase_deg"] - signoff.points("phase_trimmed")[f"{corner} temp=27"]) > 1e-3:
+        if abs(signoff.trim[corner]["phase_deg"] - signoff.points("phase_trimmed")[f"{corner} temp=27"]) > 1e-3:
             raise DatasheetError(f"the trim log at {corner} and values.csv disagree on the trimmed phase")
-        if codes[corner][int(trim_logs[corner]["code"])]["picked"] != 1:
+        if signoff.codes[corner][int(signoff.trim[corner]["code"])]["picked"] != 1:
             raise DatasheetError(f"codes.csv at {corner} did not mark the code that the trim log gives")
 
-    gain = signoff.gain
-    mean, sigma = mean_and_sigma(gain)
+    mean, sigma = mean_and_sigma(signoff.gain)
     reported = sorted(signoff.points("gain_mismatch").values())
     bounds = [mean - 3 * sigma, mean + 3 * sigma]
     if len(reported) != 2 or max(abs(a - b) for a, b in zip(reported, bounds)) > 1e-6:
         raise DatasheetError("the gain mismatch of the trim samples disagrees with values.csv")
 
+    if abs(signoff.channel[TYPICAL]["idd_ua"] - signoff.points("supply_current")["tt"]) > 1e-3:
+        raise DatasheetError("the channel log at tt and values.csv disagree on the supply current")
+
+    every, typical = signoff.points("idd_off").get("tt"), signoff.points("idd_off_typical").get("tt")
+    if every is None or typical is None or abs(every - typical) > 1e-6 * max(abs(every), 1.0):
+        raise DatasheetError(f"values.csv gives idd_off {every} and idd_off_typical {typical} at tt, "
+                             f"which must be the one figure")
+
+
+def phase_rows(signoff: SignoffFigures) -> list[Row]:
+    trim_logs = signoff.trim
+    trim_net = signoff.netlist("trim", [f"{corner} temp=27" for corner in CORNERS])
+    gain = signoff.gain
     untrimmed_phase = {corner: trim_logs[corner]["phase_untrimmed_deg"] - 90 for corner in CORNERS}
     untrimmed_irr = {corner: trim_logs[corner]["irr_untrimmed_db"] for corner in CORNERS}
-    rows = {}
-    rows["Phase and image rejection (1 MHz)"] = [
+    return [
         corner_row("I/Q phase error before trim", f"27 C, code {bench.TYPICAL_CODE}", "deg", 2,
                    untrimmed_phase, "", trim_net, "sign-off"),
         corner_row("Image rejection before trim", f"27 C, code {bench.TYPICAL_CODE}", "dB", 1,
@@ -657,22 +727,29 @@ def electrical_rows(signoff: SignoffFigures, model: dict, offset: dict) -> dict[
         signoff.spec_row("ratio_flatness", "All-pass to buffer magnitude ratio flatness",
                          "0.5 to 2 MHz, -40, 27 and 85 C", 3, "trim"),
     ]
-    rows["Op-amps"] = [
+
+
+def opamp_rows(signoff: SignoffFigures, load: dict) -> list[Row]:
+    return [
         signoff.spec_row("pm_allpass", "All-pass op-amp phase margin", "in place, -40, 27 and 85 C", 1, "stability"),
         signoff.spec_row("pm_buffer", "Buffer op-amp phase margin", "in place, -40, 27 and 85 C", 1, "stability"),
         signoff.spec_row("pm_summer", "Summer op-amp phase margin", "in place, -40, 27 and 85 C", 1, "stability"),
+        load_row(load),
         signoff.spec_row("opamp_gbw", "Op-amp gain-bandwidth product", "summer load, -40, 27 and 85 C", 1, "opamp"),
         signoff.spec_row("tail_saturation", "Op-amp tail margin", "0.41 V common mode, corner temperature",
                          0, "opamp", typical="tt"),
     ]
+
+
+def channel_rows(signoff: SignoffFigures, offset: dict) -> list[Row]:
+    channel_logs = signoff.channel
+    channel_net = signoff.netlist("channel", CORNERS)
     idd = {corner: channel_logs[corner]["idd_ua"] for corner in CORNERS}
-    if abs(idd[TYPICAL] - signoff.points("supply_current")["tt"]) > 1e-3:
-        raise DatasheetError("the channel log at tt and values.csv disagree on the supply current")
-    rows["Whole channel"] = [
+    return [
         signoff.spec_row("function_corners", "Image rejection, wanted and image tones",
                          f"{bench.TONE_V * 1e3:g} mV tones, corner temperature, code picked at 27 C", 1,
                          "channel", typical="tt"),
-        corner_row("Supply current", "bias reference included, corner temperature", "uA", 0, idd,
+        corner_row("Supply current", "en high, bias reference included, corner temperature", "uA", 0, idd,
                    limit_words(signoff.rows["supply_current"]) + " at tt", channel_net, "sign-off",
                    signoff.row_status("supply_current")),
         corner_row("Output offset, no mismatch", "code picked at 27 C, transient mean", "mV", 2,
@@ -682,14 +759,26 @@ def electrical_rows(signoff: SignoffFigures, model: dict, offset: dict) -> dict[
                       f"{len(offset['values'])} samples, operating point", "mV", 2, offset["values"], "",
                       offset["netlist"], "offset"),
     ]
+
+
+def trim_rows(signoff: SignoffFigures, model: dict) -> list[Row]:
+    codes = signoff.codes
+    trim_net = signoff.netlist("trim", [f"{corner} temp=27" for corner in CORNERS])
     first = {corner: codes[corner][0]["phase_deg"] for corner in CORNERS}
     last = {corner: codes[corner][2 ** bench.BITS - 1]["phase_deg"] for corner in CORNERS}
     step = {corner: (last[corner] - first[corner]) / (2 ** bench.BITS - 1) for corner in CORNERS}
+    span = {corner: trim_span(codes[corner]) for corner in CORNERS}
     parameters = {corner: model["corners"][corner]["parameters"] for corner in CORNERS}
-    rows["Trim"] = [
+    return [
         corner_row("I/Q phase at code 0", "1 MHz, 27 C", "deg", 2, first, "", trim_net, "sign-off"),
         corner_row("I/Q phase at code 31", "1 MHz, 27 C", "deg", 2, last, "", trim_net, "sign-off"),
         corner_row("Mean phase step", "1 MHz, 27 C, code 0 to 31", "deg", 3, step, "", trim_net, "sign-off"),
+        corner_row("R1C1 error that code 0 nulls", "1 MHz, 27 C, relative to the corner's R1C1", "%", 1,
+                   {corner: span[corner][0] for corner in CORNERS}, "", trim_net, "sign-off"),
+        corner_row("R1C1 error that code 31 nulls", "1 MHz, 27 C, relative to the corner's R1C1", "%", 1,
+                   {corner: span[corner][1] for corner in CORNERS}, "", trim_net, "sign-off"),
+        corner_row("Mean R1C1 step", "1 MHz, 27 C, code 0 to 31, geometric mean", "%", 2,
+                   {corner: span[corner][2] for corner in CORNERS}, "", trim_net, "sign-off"),
         corner_row("C1 at code 0", "fitted", "pF", 3,
                    {corner: parameters[corner]["c1_code0_pf"] for corner in CORNERS}, "", "model", "model"),
         corner_row("C1 at code 31", "fitted", "pF", 3,
@@ -701,7 +790,81 @@ def electrical_rows(signoff: SignoffFigures, model: dict, offset: dict) -> dict[
                    limit_words(signoff.rows["model_agreement"]), "model", "model",
                    signoff.row_status("model_agreement")),
     ]
-    return rows
+
+
+def power_down_rows(signoff: SignoffFigures) -> list[Row]:
+    return [
+        signoff.spec_row("idd_off", "Supply current from vdd, powered down",
+                         "en low, bias generator on, corner temperature", 1, "off", typical="tt"),
+        signoff.spec_row("idd_off_typical", "Supply current from vdd, powered down, at typical",
+                         "en low, bias generator on, tt, 27 C", 1, "off", typical="tt"),
+        signoff.spec_row("wake", "Wake-up time", "en rising until every whole-cycle amplitude of out stays "
+                         "within 1% of its final value, corner temperature", 2, "wake", typical="tt"),
+    ]
+
+
+def side_rows(signoff: SignoffFigures) -> list[Row]:
+    return [
+        signoff.spec_row("irr_side_high", "Image rejection after trim, side high",
+                         "27 C, code picked at 27 C, tone below the LO kept", 1, "trim"),
+        signoff.spec_row("function_side_high", "Image rejection, side high, wanted and image tones",
+                         f"{bench.TONE_V * 1e3:g} mV tones exchanged, tt, 27 C, code picked at 27 C", 1,
+                         "channel", typical="tt"),
+        signoff.spec_row("side_switch_ohm", "Side-select route on-resistance",
+                         "each route at 0.27 and 0.43 V, corner temperature", 1, "side_switch", typical="tt"),
+        signoff.spec_row("side_switch_off", "Side-select route off resistance",
+                         "each route that is off, at 0.27 and 0.43 V, corner temperature", 0, "side_switch",
+                         typical="tt"),
+    ]
+
+
+def trim_span(table: Mapping[int, Mapping[str, float]]) -> tuple[float, float, float]:
+    """R1C1 errors in percent that code 0 and the last code null, and the mean step per code.
+
+    At code k the all-pass runs at w R1 C1 = x_k, and a part whose R1C1 is (1 + e) times
+    the corner's is trimmed by the code with (1 + e) x_k = 1.
+    """
+    last = 2 ** bench.BITS - 1
+    scale = []
+    for code in (0, last):
+        phase = table[code]["phase_deg"]
+        if not 0 < phase < 180:
+            raise DatasheetError(f"the I/Q phase at code {code} is {phase:g} deg, outside 0 to 180")
+        # The I/Q phase is 180 degrees less the all-pass lag 2 atan(w R1 C1), so x is
+        # tan(90 - phase / 2), the reciprocal of tan(phase / 2).
+        scale.append(math.tan(math.radians(90 - phase / 2)))
+    if scale[1] <= scale[0]:
+        raise DatasheetError(f"the I/Q phase does not fall from code 0 to code {last}, so the bank has no span")
+    return 100 * (1 / scale[0] - 1), 100 * (1 / scale[1] - 1), 100 * ((scale[1] / scale[0]) ** (1 / last) - 1)
+
+
+def margin_limits(rows: Mapping[str, dict]) -> dict[str, float]:
+    """Least phase margin of each load sweep column, from the specification row of that op-amp."""
+    limits = {}
+    for column, name in LOAD_MARGINS.items():
+        if name not in rows or rows[name].get("min") is None:
+            raise DatasheetError(f"the specification has no least value for {name}")
+        limits[column] = float(rows[name]["min"])
+    return limits
+
+
+def load_row(load: dict) -> Row:
+    limits = sorted(set(load["limits"].values()))
+    limit = f"{limits[0]:g}" if len(limits) == 1 else f"{limits[0]:g} to {limits[-1]:g}"
+    temps = [f"{temp:g}" for temp in load["temps"]]
+    temp_words = f"{', '.join(temps[:-1])} and {temps[-1]}" if len(temps) > 1 else temps[0]
+    conditions = (f"stability bench over the load, every phase margin at least {limit} deg at this and "
+                  f"every smaller load, {', '.join(load['corners'])}, {temp_words} C")
+    return Row("Largest load capacitance on out", conditions, "pF", 2, None, None, (load["load_pf"], ""), "",
+               "extracted core, schematic summer", "load sweep")
+
+
+def electrical_rows(signoff: SignoffFigures, model: dict, offset: dict, load: dict) -> dict[str, list[Row]]:
+    """Rows of the electrical tables, keyed by the template field of their group."""
+    check_one_run(signoff)
+    return {"phase_rows": phase_rows(signoff), "opamp_rows": opamp_rows(signoff, load),
+            "channel_rows": channel_rows(signoff, offset), "power_down_rows": power_down_rows(signoff),
+            "side_rows": side_rows(signoff), "trim_rows": trim_rows(signoff, model)}
 
 
 # OWN RUNS, READ BACK
@@ -862,12 +1025,11 @@ def cell(bound, digits: int) -> str:
     if bound is None:
         return ""
     value, place = bound
-    return f"{number_text(value, digits)} ({place})"
+    return f"{number_text(value, digits)} ({place})" if place else number_text(value, digits)
 
 
-def table(header: list[str], lines: list[list[str]]) -> list[str]:
-    text = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    return text + ["| " + " | ".join(line) + " |" for line in lines]
+def table_lines(lines: list[list[str]]) -> str:
+    return "\n".join("| " + " | ".join(line) + " |" for line in lines)
 
 
 def row_lines(rows: list[Row]) -> list[list[str]]:
@@ -876,35 +1038,51 @@ def row_lines(rows: list[Row]) -> list[list[str]]:
              row.unit, row.limit, row.status, row.netlist, row.run] for row in rows]
 
 
-def write(inputs: dict, path: Path) -> str:
-    signoff: SignoffFigures = inputs["signoff"]
-    corners = signoff.corners
-    runs: dict[str, OwnRun] = inputs["runs"]
-    noise, offset, area, model = inputs["noise"], inputs["offset"], inputs["area"], inputs["model"]
-    trim_logs = signoff.trim
-    deck = signoff.circuit
-    text = [
-        "# Rakwa datasheet",
-        "",
-        f"Generated by `make datasheet` ({SCRIPT}) from the last `signoff run {CONFIG}`, the model results "
-        f"and the datasheet's own runs listed under Runs. It is rebuilt, not edited.",
-        "",
-        "Rakwa is a 1 MHz IF quadrature phase shifter and Hartley image-reject combiner on IHP SG13G2 "
-        "(sg13_lv devices, 1.2 V). It takes the I and Q outputs of a low-IF mixer pair and returns one IF "
-        "signal with the image removed. The I path passes a first-order op-amp all-pass section that lags "
-        "90 degrees at 1 MHz, the Q path passes an inverting unity buffer, and an inverting summer adds the "
-        "two. A 5-bit binary MIM bank in the all-pass RC is set once at 27 C and nulls the process spread "
-        "of R1C1.",
-        "",
-        "```",
-        inputs["diagram"],
-        "```",
-        "",
-        "## Pins",
-        "",
-    ]
-    vdd_low = min(corners[name]["vdd"] for name in CORNERS)
-    vdd_high = max(corners[name]["vdd"] for name in CORNERS)
+def read_template(path: Path) -> dict[str, Template]:
+    """Parts of the template file, each opened by a line <!-- part: name -->."""
+    text = read_text(path, "datasheet template")
+    pieces = re.split(r"(?m)^<!-- part: (\w+) -->\n", text)
+    if pieces[0].strip() or len(pieces) < 3:
+        raise DatasheetError(f"{path} does not start with a <!-- part: name --> line")
+    parts = {}
+    for name, body in zip(pieces[1::2], pieces[2::2]):
+        if name in parts:
+            raise DatasheetError(f"{path} has two parts named {name}")
+        parts[name] = Template(body.rstrip("\n"))
+    return parts
+
+
+def part(parts: Mapping[str, Template], name: str) -> Template:
+    if name not in parts:
+        raise DatasheetError(f"the datasheet template has no part {name}")
+    return parts[name]
+
+
+def fill(template: Template, fields: Mapping[str, str], name: str = "document") -> str:
+    """The template with every field filled; a field missing on either side fails."""
+    if not template.is_valid():
+        raise DatasheetError(f"the template part {name} has a $ that names no field (write $$ for a $)")
+    named = set(template.get_identifiers())
+    missing = sorted(named - set(fields))
+    if missing:
+        raise DatasheetError(f"the template part {name} names {', '.join(missing)}, which the script does not supply")
+    unused = sorted(set(fields) - named)
+    if unused:
+        raise DatasheetError(f"the template part {name} does not use {', '.join(unused)}")
+    return template.substitute(fields)
+
+
+def intro_fields(inputs: dict, parts) -> dict[str, str]:
+    return {"script": SCRIPT, "config": str(CONFIG), "diagram": inputs["diagram"]}
+
+
+def supply_range(corners: dict) -> tuple[float, float]:
+    return min(corners[name]["vdd"] for name in CORNERS), max(corners[name]["vdd"] for name in CORNERS)
+
+
+def pin_fields(inputs: dict, parts) -> dict[str, str]:
+    deck = inputs["signoff"].circuit
+    vdd_low, vdd_high = supply_range(inputs["signoff"].corners)
     ranges = {
         "in_i": f"{deck['vcm']:g} V common mode, {bench.TONE_V * 1e3:g} mV tones in the benches",
         "in_q": f"{deck['vcm']:g} V common mode, {bench.TONE_V * 1e3:g} mV tones in the benches",
@@ -915,187 +1093,161 @@ def write(inputs: dict, path: Path) -> str:
         "vss": "0 V",
     }
     ranges.update({f"trim{bit}": "0 or vdd, held" for bit in range(bench.BITS)})
-    text += table(["Pin", "Direction", "Type", "Range", "Description"],
-                  [[f"`{pin}`", *PINS[pin][:2], ranges[pin], PINS[pin][2]] for pin in inputs["pins"]])
-    text += [
-        "",
-        "## Operating conditions",
-        "",
-        "Every figure below was simulated under these conditions, at the corners of the second table. "
-        "The bench circuit is that of the trim and channel benches.",
-        "",
-    ]
+    ranges.update({"en": "0 or vdd", "side": "0 or vdd"})
+    lines = [[f"`{pin}`", *PINS[pin][:2], ranges[pin], PINS[pin][2]] for pin in inputs["pins"]]
+    return {"pin_lines": table_lines(lines)}
+
+
+def condition_fields(inputs: dict, parts) -> dict[str, str]:
+    corners = inputs["signoff"].corners
+    deck = inputs["signoff"].circuit
+    vdd_low, vdd_high = supply_range(corners)
     temps = sorted(corners[name]["temp"] for name in CORNERS)
-    text += table(["Condition", "Value"], [
-        ["Supply", f"{vdd_low:g} to {vdd_high:g} V ({corners['tt']['vdd']:g} V typical)"],
-        ["Temperature", f"{temps[0]:g} to {temps[-1]:g} C ({corners['tt']['temp']:g} C typical)"],
-        ["Input common mode", f"{deck['vcm']:g} V"],
-        ["Source impedance", f"{deck['source'] / 1e3:g} kohm on each input"],
-        ["Load", f"{deck['cload'] * 1e12:g} pF, with {deck['rload'] / 1e3:g} kohm to vcm"],
-        ["Bias current", f"{deck['ibias'] * 1e6:g} uA into ibias"],
-        ["Trim pins", f"0 or vdd through {deck['rtrim'] / 1e3:g} kohm"],
-    ])
-    text += [""] + table(["Corner", "MOS", "Supply", "Temperature", "Resistors", "Capacitors"],
-                         [[name, corners[name]["process"], f"{corners[name]['vdd']:g} V",
-                           f"{corners[name]['temp']:g} C", corners[name].get("res", "typical"),
-                           corners[name].get("cap", "typical")] for name in CORNERS])
-    text += [
-        "",
-        "## Electrical characteristics",
-        "",
-        "Minimum and maximum are taken over the corners (and temperatures where the conditions name them), "
-        "with the place of each in parentheses, and typical is tt at 27 C. For mismatch rows, typical is the "
-        "mean and the bounds are the mean and 3 sigma. In the netlist column, \"extracted core\" means the "
-        "core (both op-amps, R1 and the C1 bank) from its extracted layout with the other blocks from their "
-        "schematics, and \"op-amp schematic\" the op-amp alone. The sign-off column gives the row's status "
-        "in the last sign-off run, and the run column names the run (see Runs).",
-        "",
-    ]
-    header = ["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Limit", "Sign-off", "Netlist", "Run"]
-    for title, rows in inputs["rows"].items():
-        text += [f"### {title}", ""] + table(header, row_lines(rows)) + [""]
-    size = f"{area['width_um']:.1f} by {area['height_um']:.1f} um"
-    origin = (f"read from `{CORE_GDS}` with KLayout's Python module, and equal to the core.area_um2 figure "
-              f"of `signoff run signoff/core.toml`" if area["report"] is not None else
-              f"read from `{CORE_GDS}` with KLayout's Python module")
-    text += [
-        "### Area",
-        "",
-        f"The drawn core is {size} ({area['area_um2']:,.0f} um2), {origin}. The feedback networks, the "
-        f"summer and the bias tree are not drawn, so the area of the whole IP is not given here.",
-        "",
-        "## Output noise",
-        "",
-        f"Noise is simulated with `.noise` on the whole IP at tt and {noise['temp_c']:g} C, on the {noise['netlist']}, "
-        f"with code {bench.TYPICAL_CODE} and the bench sources ({deck['source'] / 1e3:g} kohm on each input, "
-        f"whose noise is included). The run must use ngspice's Sparse solver, which its log names, because "
-        f"KLU gives wrong `.noise` results. Before the figures are taken, a lone rppd unit in the same deck "
-        f"must make the noise of sqrt(4kTR) within {RESISTOR_TOLERANCE:.0%}, with R from its own DC voltage "
-        f"at {noise['resistor_current'] * 1e6:g} uA.",
-        "",
-    ]
-    text += table(["Figure", "Value", "Unit"], [
-        ["Output noise density at 1 MHz", f"{noise['density_nv']:.1f}", "nV/sqrt(Hz)"],
-        ["Output noise, 0.5 to 2 MHz", f"{noise['integrated_uv']:.1f}", "uV rms"],
-        ["Output noise, 0.5 to 2 MHz, as ngspice integrates it", f"{noise['ngspice_uv']:.1f}", "uV rms"],
-        ["Lone rppd unit, R", f"{noise['resistor_ohm']:,.0f}", "ohm"],
-        ["Lone rppd unit, noise at 1 MHz", f"{noise['resistor_nv']:.3f}", "nV/sqrt(Hz)"],
-        ["sqrt(4kTR) of that unit", f"{noise['thermal_nv']:.3f}", "nV/sqrt(Hz)"],
-        ["Ratio", f"{noise['resistor_ratio']:.4f}", ""],
-    ])
-    text += [
-        "",
-        f"The integrated figure is the trapezoid sum of the power density over {NOISE_LOW / 1e6:g} to "
-        f"{NOISE_HIGH / 1e6:g} MHz in {noise['step_hz'] / 1e3:g} kHz steps, from `{noise['folder']}/noise_out.txt`, and must agree "
-        f"with ngspice's own integral within {NOISE_RTOL:.0%}. The run is `noise` under Runs.",
-        "",
-        "## Output offset",
-        "",
-        f"The untrimmed output offset, v(out) - v(vcm), is taken from the operating point with both inputs "
-        f"at vcm through their {deck['source'] / 1e3:g} kohm sources and code {bench.TYPICAL_CODE}, at tt and "
-        f"27 C, over N = {len(offset['values'])} mismatch samples with the kit's mismatch models and "
-        f"signoff's fixed seeds (run `offset`, {offset['netlist']}). A sample whose operating point fails "
-        f"fails its run, and the datasheet is then not built. The mean is {offset['mean']:.3f} mV and sigma {offset['sigma']:.3f} mV, so mean and "
-        f"3 sigma span {offset['mean'] - 3 * offset['sigma']:.2f} to {offset['mean'] + 3 * offset['sigma']:.2f} mV. "
-        f"The channel bench's transient gives the offset without mismatch at each corner (Whole channel above).",
-        "",
-        "## Image rejection",
-        "",
-        f"![Image rejection against frequency](datasheet/{inputs['plots']['frequency'].name})",
-        "",
-        f"The transistor curve is the trim bench's AC search at tt, 27 C and its picked code "
-        f"{trim_logs['tt']['code']:g} (sign-off run, `search_{trim_logs['tt']['code']:g}_i.txt` and "
-        f"`_q.txt`), with H_I = out/v_i and H_Q = out/v_q. The model curves are the mean and the mean less "
-        f"3 sigma over {model['irr_sweep']['draws']} mismatch draws of the model at "
-        f"{model['irr_sweep']['corner']} and code {model['irr_sweep']['code']}, from the model results "
-        f"(marked as model results). The all-pass is at 90 degrees near 1 MHz only, so the transistor "
-        f"curve falls to {inputs['sweep'][0]:.1f} dB at {NOISE_LOW / 1e6:g} MHz and {inputs['sweep'][1]:.1f} dB "
-        f"at {NOISE_HIGH / 1e6:g} MHz.",
-        "",
-        f"![Image rejection against temperature](datasheet/{inputs['plots']['temperature'].name})",
-        "",
-        f"The temperature curves come from run `temperature`, the trim bench at each corner with no "
-        f"mismatch, with the code picked at 27 C held from -40 to 85 C. Its codes and its figures at -40, "
-        f"27 and 85 C equal those of the sign-off run within {SAME_DB:g} dB.",
-        "",
-    ]
-    text += table(["Corner", "Code"] + [f"{float(temp):g} C" for temp in TEMPERATURES],
-                  [[corner, f"{trim_logs[corner]['code']:g}"] +
-                   [f"{inputs['temperature'][corner][float(temp)]:.1f} dB" for temp in TEMPERATURES]
-                   for corner in CORNERS])
-    text += [
-        "",
-        "## Trimming",
-        "",
-        f"The trim code is picked once, at 27 C. The trim bench runs an AC analysis at 1 MHz for each of the "
-        f"{2 ** bench.BITS} codes, and the code with the largest image rejection wins, the lower code on a "
-        f"tie. The code is then held on trim0 to trim4 (trim0 the LSB, each pin at 0 or vdd), and is not "
-        f"changed with temperature or supply.",
-        "",
-        f"![I/Q phase against trim code](datasheet/{inputs['plots']['codes'].name})",
-        "",
-    ]
-    text += table(["Corner", "Code", "Codes left below", "Codes left above", "Phase before trim",
-                   "Phase after trim", "IRR before trim", "IRR after trim"],
-                  [[corner, f"{logs['code']:g}", f"{logs['codes_below']:g}", f"{logs['codes_above']:g}",
-                    f"{logs['phase_untrimmed_deg']:.2f} deg", f"{logs['phase_deg']:.2f} deg",
-                    f"{logs['irr_untrimmed_db']:.1f} dB", f"{logs['irr_db']:.1f} dB"]
-                   for corner, logs in trim_logs.items()])
+    lines = [[name, corners[name]["process"], f"{corners[name]['vdd']:g} V", f"{corners[name]['temp']:g} C",
+              corners[name].get("res", "typical"), corners[name].get("cap", "typical")] for name in CORNERS]
+    return {
+        "vdd_low": f"{vdd_low:g}", "vdd_high": f"{vdd_high:g}", "vdd_typical": f"{corners['tt']['vdd']:g}",
+        "temp_low": f"{temps[0]:g}", "temp_high": f"{temps[-1]:g}", "temp_typical": f"{corners['tt']['temp']:g}",
+        "vcm": f"{deck['vcm']:g}",
+        "source_kohm": f"{deck['source'] / 1e3:g}",
+        "cload_pf": f"{deck['cload'] * 1e12:g}",
+        "rload_kohm": f"{deck['rload'] / 1e3:g}",
+        "ibias_ua": f"{deck['ibias'] * 1e6:g}",
+        "rtrim_kohm": f"{deck['rtrim'] / 1e3:g}",
+        "corner_lines": table_lines(lines),
+    }
+
+
+def electrical_fields(inputs: dict, parts) -> dict[str, str]:
+    return {group: table_lines(row_lines(rows)) for group, rows in inputs["rows"].items()}
+
+
+def area_fields(inputs: dict, parts) -> dict[str, str]:
+    area = inputs["area"]
+    check = "" if area["report"] is None else fill(part(parts, "area_check"),
+                                                    {"core_config": str(CORE_CONFIG)}, "area_check")
+    return {"core_width": f"{area['width_um']:.1f}", "core_height": f"{area['height_um']:.1f}",
+            "core_area": f"{area['area_um2']:,.0f}", "core_gds": str(CORE_GDS), "area_check": check}
+
+
+def noise_fields(inputs: dict, parts) -> dict[str, str]:
+    noise = inputs["noise"]
+    return {
+        "noise_temp": f"{noise['temp_c']:g}",
+        "noise_netlist": noise["netlist"],
+        "typical_code": str(bench.TYPICAL_CODE),
+        "resistor_tolerance": f"{RESISTOR_TOLERANCE:.0%}",
+        "resistor_current_ua": f"{noise['resistor_current'] * 1e6:g}",
+        "noise_density": f"{noise['density_nv']:.1f}",
+        "noise_integrated": f"{noise['integrated_uv']:.1f}",
+        "noise_ngspice": f"{noise['ngspice_uv']:.1f}",
+        "resistor_ohm": f"{noise['resistor_ohm']:,.0f}",
+        "resistor_noise": f"{noise['resistor_nv']:.3f}",
+        "resistor_thermal": f"{noise['thermal_nv']:.3f}",
+        "resistor_ratio": f"{noise['resistor_ratio']:.4f}",
+        "band_low": f"{NOISE_LOW / 1e6:g}",
+        "band_high": f"{NOISE_HIGH / 1e6:g}",
+        "noise_step_khz": f"{noise['step_hz'] / 1e3:g}",
+        "noise_folder": str(noise["folder"]),
+        "noise_rtol": f"{NOISE_RTOL:.0%}",
+    }
+
+
+def offset_fields(inputs: dict, parts) -> dict[str, str]:
+    offset = inputs["offset"]
+    return {
+        "offset_samples": str(len(offset["values"])),
+        "offset_netlist": offset["netlist"],
+        "offset_mean": f"{offset['mean']:.3f}",
+        "offset_sigma": f"{offset['sigma']:.3f}",
+        "offset_low": f"{offset['mean'] - 3 * offset['sigma']:.2f}",
+        "offset_high": f"{offset['mean'] + 3 * offset['sigma']:.2f}",
+    }
+
+
+def rejection_fields(inputs: dict, parts) -> dict[str, str]:
+    trim_logs = inputs["signoff"].trim
+    sweep = inputs["model"]["irr_sweep"]
+    lines = [[corner, f"{trim_logs[corner]['code']:g}"] +
+             [f"{inputs['temperature'][corner][float(temp)]:.1f} dB" for temp in TEMPERATURES]
+             for corner in CORNERS]
+    return {
+        "frequency_plot": inputs["plots"]["frequency"].name,
+        "sweep_code": f"{trim_logs['tt']['code']:g}",
+        "model_draws": str(sweep["draws"]),
+        "model_corner": sweep["corner"],
+        "model_code": str(sweep["code"]),
+        "irr_band_low": f"{inputs['sweep'][0]:.1f}",
+        "irr_band_high": f"{inputs['sweep'][1]:.1f}",
+        "temperature_plot": inputs["plots"]["temperature"].name,
+        "same_db": f"{SAME_DB:g}",
+        "temperature_header": " | ".join(f"{float(temp):g} C" for temp in TEMPERATURES),
+        "temperature_rule": "---|" * len(TEMPERATURES),
+        "temperature_lines": table_lines(lines),
+    }
+
+
+def trimming_fields(inputs: dict, parts) -> dict[str, str]:
+    trim_logs = inputs["signoff"].trim
+    lines = [[corner, f"{logs['code']:g}", f"{logs['codes_below']:g}", f"{logs['codes_above']:g}",
+              f"{logs['phase_untrimmed_deg']:.2f} deg", f"{logs['phase_deg']:.2f} deg",
+              f"{logs['irr_untrimmed_db']:.1f} dB", f"{logs['irr_db']:.1f} dB"]
+             for corner, logs in trim_logs.items()]
     low = min(CORNERS, key=lambda corner: trim_logs[corner]["code"])
     high = max(CORNERS, key=lambda corner: trim_logs[corner]["code"])
-    text += [
-        "",
-        f"The typical code is {bench.TYPICAL_CODE}. A code near either end of the bank means that the die "
-        f"has used most of its range: the trim bench prints the steps left as codes_below and codes_above, "
-        f"and at the ends the trimmed phase error grows because the die is near the limit of the +/-20% "
-        f"R1C1 span. On the extracted core, {low} picks code {trim_logs[low]['code']:g} and {high} picks "
-        f"code {trim_logs[high]['code']:g}. The mean phase step and the model's C1 step are in the Trim rows "
-        f"above.",
-        "",
-        "## Model",
-        "",
-        f"The model figures come from the model results, written by {model['generated_by']}.",
-        "",
-    ]
-    text += table(["Corner", "Code", "Least unity gain (MHz)", "A0 (dB)", "R1 (kohm)", "C1 code 0 (pF)", "C1 code 31 (pF)",
-                   "C1 step (fF)", "Phase against transistors (deg)"],
-                  [[corner, str(model["corners"][corner]["code"])] +
-                   [f"{model['corners'][corner]['parameters'][key]:.4g}" for key in MODEL_PARAMETERS] +
-                   [f"{model['corners'][corner]['phase_delta_deg']:.3f}"] for corner in CORNERS])
-    text += [
-        "",
-        "## Layout",
-        "",
-        f"![Core layout](layout.png)",
-        "",
-        f"The picture is `{LAYOUT_PICTURE}`, drawn by `make layout-png`.",
-        "",
-        "## Runs",
-        "",
-    ]
-    signoff_folder = signoff.runs
-    run_lines = [
-        ["sign-off", f"`signoff run {CONFIG}`", f"`{signoff_folder}` (report.json, spec/values.csv, spec/table.md, "
-                                               f"run folders)"],
-    ]
-    if area["report"] is not None:
-        run_lines.append(["core sign-off", "`signoff run signoff/core.toml`", f"`{CORE_REPORT}`"])
-    run_lines += [[label, f"`{run.command(inputs['signoff_command'])}`", f"`{run.folder}`"]
-                  for label, run in runs.items()]
-    run_lines += [["model", model["generated_by"], f"`{model['path']}`"],
-                  ["layout", "`make layout`", f"`{CORE_GDS}`"]]
-    text += table(["Run", "Command", "Read from"], run_lines)
-    text += ["", f"The sign-off run's verdict was {signoff.report['verdict']}."]
+    return {
+        "code_count": str(2 ** bench.BITS),
+        "codes_plot": inputs["plots"]["codes"].name,
+        "trim_lines": table_lines(lines),
+        "low_corner": low, "low_code": f"{trim_logs[low]['code']:g}",
+        "high_corner": high, "high_code": f"{trim_logs[high]['code']:g}",
+    }
+
+
+def model_fields(inputs: dict, parts) -> dict[str, str]:
+    corners = inputs["model"]["corners"]
+    lines = [[corner, str(corners[corner]["code"])] +
+             [f"{corners[corner]['parameters'][key]:.4g}" for key in MODEL_PARAMETERS] +
+             [f"{corners[corner]['phase_delta_deg']:.3f}"] for corner in CORNERS]
+    return {"model_by": inputs["model"]["generated_by"], "model_lines": table_lines(lines),
+            "layout_picture": str(LAYOUT_PICTURE), "load_sweep_path": str(inputs["load"]["path"])}
+
+
+def run_fields(inputs: dict, parts) -> dict[str, str]:
+    signoff: SignoffFigures = inputs["signoff"]
+    lines = []
+    if inputs["area"]["report"] is not None:
+        lines.append(fill(part(parts, "core_run"), {"core_config": str(CORE_CONFIG),
+                                                    "core_report": str(CORE_REPORT)}, "core_run"))
+    lines.append(table_lines([[label, f"`{run.command(inputs['signoff_command'])}`", f"`{run.folder}`"]
+                              for label, run in inputs["runs"].items()]))
+    notes = []
     unpassed = [f"{name} ({check['status']})" for name, check in signoff.report["checks"].items()
                 if check.get("status") not in ("pass", "n/a")]
     if unpassed:
-        text.append("Its checks that did not pass are " + ", ".join(unpassed) + ".")
-    changed = inputs["changed"]
-    if changed:
-        text.append("These files have changed since the sign-off run read them: " +
-                    ", ".join(f"`{name}`" for name in changed) + ".")
-    text.append("")
-    document = "\n".join(text)
+        notes.append(fill(part(parts, "unpassed"), {"checks": ", ".join(unpassed)}, "unpassed"))
+    if inputs["changed"]:
+        notes.append(fill(part(parts, "changed"),
+                          {"files": ", ".join(f"`{name}`" for name in inputs["changed"])}, "changed"))
+    return {"signoff_folder": str(signoff.runs), "run_lines": "\n".join(lines),
+            "model_path": str(inputs["model"]["path"]), "verdict": signoff.report["verdict"],
+            "run_notes": "".join("\n" + note for note in notes)}
+
+
+FIELD_GROUPS = [intro_fields, pin_fields, condition_fields, electrical_fields, area_fields, noise_fields,
+                offset_fields, rejection_fields, trimming_fields, model_fields, run_fields]
+
+
+def write(inputs: dict, path: Path, template: Path = TEMPLATE) -> str:
+    parts = read_template(template)
+    fields: dict[str, str] = {}
+    for group in FIELD_GROUPS:
+        found = group(inputs, parts)
+        repeated = sorted(set(found) & set(fields))
+        if repeated:
+            raise DatasheetError(f"{group.__name__} supplies {', '.join(repeated)} a second time")
+        fields.update(found)
+    document = fill(part(parts, "document"), fields) + "\n"
     path.write_text(document)
     return document
 
@@ -1103,19 +1255,26 @@ def write(inputs: dict, path: Path) -> str:
 def bench_circuit(deck_path: Path) -> dict[str, float]:
     """The bench sources and loads as a trim run simulated them."""
     deck = read_text(deck_path, "trim deck")
-    return {
+    deck_value(deck, r"^(vgen_meter)\s+gen_out\s+ibias\b", deck_path)
+    circuit = {
         "vcm": spice_number(deck_value(deck, r"^vcm\s+vcm_src\s+0\s+dc\s+(\S+)", deck_path)),
         "source": spice_number(deck_value(deck, r"^rsi\s+si\s+in_i\s+(\S+)", deck_path)),
         "cload": spice_number(deck_value(deck, r"^cload\s+out\s+0\s+(\S+)", deck_path)),
         "rload": spice_number(deck_value(deck, r"^rload\s+out\s+vcm\s+(\S+)", deck_path)),
-        "ibias": spice_number(deck_value(deck, r"^ibias\s+vdd\s+ibias\s+dc\s+(\S+)", deck_path)),
+        "ibias": spice_number(deck_value(deck, r"^igen\s+gen_vdd\s+gen_n\s+dc\s+(\S+)", deck_path)),
         "rtrim": spice_number(deck_value(deck, r"^rtrim0\s+\S+\s+trim0\s+(\S+)", deck_path)),
     }
+    for pin in ("en", "side"):
+        driver = spice_number(deck_value(deck, rf"^r{pin}\s+{pin}_src\s+{pin}\s+(\S+)", deck_path))
+        if driver != circuit["rtrim"]:
+            raise DatasheetError(f"{deck_path} drives {pin} through {driver:g} ohm and trim0 through "
+                                 f"{circuit['rtrim']:g} ohm, but the datasheet gives the logic pins one resistor")
+    return circuit
 
 
 def build(config: Path, samples: int, jobs: int, signoff_command: str, model_path: Path = MODEL_RESULTS) -> str:
     """Check the inputs, make the own runs and write the datasheet; paths are from the project's root."""
-    signoff = SignoffFigures(SIGNOFF_RUN, LIMITS)
+    signoff = SignoffFigures(SIGNOFF_RUN, [LIMITS, CONFIG])
     model = read_model(model_path)
     model["path"] = model_path
     if not LAYOUT_PICTURE.exists():
@@ -1125,6 +1284,9 @@ def build(config: Path, samples: int, jobs: int, signoff_command: str, model_pat
         raise DatasheetError(f"{DESIGN_TOP} has the pins {' '.join(pins)}, the datasheet describes "
                              f"{' '.join(PINS)}")
     area = core_area(CORE_GDS, CORE_REPORT)
+    if not LOAD_SWEEP.exists():
+        raise DatasheetError(f"{LOAD_SWEEP} is missing: run `make load-sweep` first")
+    load = read_load_sweep(LOAD_SWEEP, margin_limits(signoff.rows))
     runs = own_runs(config, samples, jobs)
     check_config(config)
     for own in runs.values():
@@ -1133,7 +1295,7 @@ def build(config: Path, samples: int, jobs: int, signoff_command: str, model_pat
     noise = read_noise(runs["noise"].folder)
     offset = read_offset(runs["offset"].folder, samples)
     temperature = read_temperature(runs["temperature"].folder, signoff)
-    rows = electrical_rows(signoff, model, offset)
+    rows = electrical_rows(signoff, model, offset, load)
 
     PLOTS.mkdir(parents=True, exist_ok=True)
     plots = {"codes": PLOTS / "phase_codes.png", "frequency": PLOTS / "irr_frequency.png",
@@ -1148,7 +1310,7 @@ def build(config: Path, samples: int, jobs: int, signoff_command: str, model_pat
     for name in changed:
         print(f"datasheet: note: {name} has changed since the sign-off run read it", file=sys.stderr)
     inputs = {"signoff": signoff, "model": model, "pins": pins, "area": area, "runs": runs, "noise": noise,
-              "offset": offset, "temperature": temperature, "rows": rows, "plots": plots,
+              "offset": offset, "temperature": temperature, "rows": rows, "plots": plots, "load": load,
               "diagram": block_diagram(README), "changed": changed,
               "signoff_command": signoff_command, "sweep": band_ends}
     signoff.unchanged()

@@ -232,36 +232,73 @@ def bank(loads: np.ndarray, bits: int = bench.BITS) -> dict[str, float]:
     return weights
 
 
+# SIDE SELECT
+def switch(runs: Sequence[dict]) -> dict[str, float]:
+    """On-resistance of the side-select routes and the capacitance of each input pin.
+
+    The runs are taken with side low, so in_i feeds ap_in and in_q feeds buf_in.
+    At each pin the source current charges the pin's capacitance and crosses the
+    route that is on, which carries the drop from the pin to its internal node
+    over ron. The four routes are the same switch, so one ron serves both.
+    """
+    def stack(name):
+        return _finite(np.concatenate([np.asarray(run[name], dtype=complex) for run in runs]), name)
+
+    s = np.concatenate([2j * math.pi * np.asarray(run["freq"], dtype=float) for run in runs])
+    v = {name: stack(name) for name in ("in_i", "in_q", "ap_in", "buf_in", "isrc_i", "isrc_q")}
+    if not all(value.shape == s.shape for value in v.values()):
+        raise FitError("pin voltages, source currents and frequency do not line up")
+    zero = np.zeros_like(s)
+    conductance, c_in_i, c_in_q = _real_lstsq(
+        [np.concatenate([v["in_i"] - v["ap_in"], v["in_q"] - v["buf_in"]]),
+         np.concatenate([s * v["in_i"], zero]),
+         np.concatenate([zero, s * v["in_q"]])],
+        np.concatenate([v["isrc_i"], v["isrc_q"]]))
+    if not conductance > 0:
+        raise FitError(f"the side-select routes give a conductance of {conductance:.4g} S")
+    return {"ron": 1.0 / conductance, "c_in_i": c_in_i, "c_in_q": c_in_q}
+
+
+# BIAS AND SUPPLY
+def bias(pin_v: float, pin_a: float, supply_a: float) -> dict[str, float]:
+    """Bias pin resistance and the supply current as a multiple of the pin current."""
+    for name, value in (("bias pin voltage", pin_v), ("bias pin current", pin_a),
+                        ("supply current", supply_a)):
+        if not (math.isfinite(value) and value > 0):
+            raise FitError(f"{name} of {value!r} is not a positive number")
+    return {"rbias": pin_v / pin_a, "idd_ratio": supply_a / pin_a}
+
+
 # NODE CAPACITANCES
 def node_caps(runs: Sequence[dict], values: dict[str, float], cres: float, cin: float) -> dict[str, float]:
-    """Capacitances of the compensated networks, the summer and the input pins.
+    """Capacitances of the compensated networks, the summer and the internal inputs.
 
-    Each run holds complex node voltages over the frequency "freq" and the
-    source currents. Kirchhoff's current law at ap_inn, buf_inn, sum_inn,
-    in_i and in_q, with the model's resistors, gives equations linear in
-    the capacitances, solved by least squares over every run.
+    Each run holds complex node voltages over the frequency "freq", with side
+    low. Kirchhoff's current law at ap_inn, buf_inn, sum_inn, ap_in and buf_in,
+    with the model's resistors and ron, gives equations linear in the
+    capacitances, solved by least squares over every run.
     """
     def stack(name):
         return np.concatenate([np.asarray(run[name], dtype=complex) for run in runs])
 
     s = np.concatenate([2j * math.pi * np.asarray(run["freq"], dtype=float) for run in runs])
     v = {name: stack(name) for name in
-         ("in_i", "in_q", "vcm", "ap_inp", "ap_inn", "ap_out", "buf_inn", "buf_out", "sum_inn",
-          "out", "isrc_i", "isrc_q")}
+         ("in_i", "in_q", "ap_in", "buf_in", "vcm", "ap_inp", "ap_inn", "ap_out", "buf_inn",
+          "buf_out", "sum_inn", "out")}
     y = {name: resistor_y(values[name], cres, s) for name in
          ("r1", "ra", "rb", "ri", "rf", "rp", "rq", "rs")}
     fitted = {}
 
     # Currents out of each node; the capacitors are the unknowns
     ca, cb, fitted["cn_ap"] = _real_lstsq(
-        [s * (v["ap_inn"] - v["in_i"]), s * (v["ap_inn"] - v["ap_out"]), s * v["ap_inn"]],
-        -(y["ra"][1] * v["in_i"] + y["ra"][0] * v["ap_inn"]
+        [s * (v["ap_inn"] - v["ap_in"]), s * (v["ap_inn"] - v["ap_out"]), s * v["ap_inn"]],
+        -(y["ra"][1] * v["ap_in"] + y["ra"][0] * v["ap_inn"]
           + y["rb"][0] * v["ap_inn"] + y["rb"][1] * v["ap_out"]
           + s * cin * (v["ap_inn"] - v["ap_inp"])))
     fitted["ca"], fitted["cb"] = ca, cb
     fitted["ci"], fitted["cf"], fitted["cn_buf"] = _real_lstsq(
-        [s * (v["buf_inn"] - v["in_q"]), s * (v["buf_inn"] - v["buf_out"]), s * v["buf_inn"]],
-        -(y["ri"][1] * v["in_q"] + y["ri"][0] * v["buf_inn"]
+        [s * (v["buf_inn"] - v["buf_in"]), s * (v["buf_inn"] - v["buf_out"]), s * v["buf_inn"]],
+        -(y["ri"][1] * v["buf_in"] + y["ri"][0] * v["buf_inn"]
           + y["rf"][0] * v["buf_inn"] + y["rf"][1] * v["buf_out"]
           + s * cin * (v["buf_inn"] - v["vcm"])))
     fitted["cl"], fitted["cn_sum"] = _real_lstsq(
@@ -271,14 +308,17 @@ def node_caps(runs: Sequence[dict], values: dict[str, float], cres: float, cin: 
           + y["rs"][0] * v["sum_inn"] + y["rs"][1] * v["out"]
           + s * cin * (v["sum_inn"] - v["vcm"])))
 
-    # Input pins: the source current less what R1, Ra and Ca draw
-    (fitted["c_in_i"],) = _real_lstsq(
-        [s * v["in_i"]],
-        v["isrc_i"] - (y["r1"][0] * v["in_i"] + y["r1"][1] * v["ap_inp"]
-                       + y["ra"][0] * v["in_i"] + y["ra"][1] * v["ap_inn"]
-                       + s * ca * (v["in_i"] - v["ap_inn"])))
-    (fitted["c_in_q"],) = _real_lstsq(
-        [s * v["in_q"]],
-        v["isrc_q"] - (y["ri"][0] * v["in_q"] + y["ri"][1] * v["buf_inn"]
-                       + s * fitted["ci"] * (v["in_q"] - v["buf_inn"])))
+    # Internal inputs: what the route brings less what R1, Ra and Ca, or Rin and Ci, draw
+    conductance = 1.0 / values["ron"]
+    (fitted["c_ap_in"],) = _real_lstsq(
+        [s * v["ap_in"]],
+        conductance * (v["in_i"] - v["ap_in"])
+        - (y["r1"][0] * v["ap_in"] + y["r1"][1] * v["ap_inp"]
+           + y["ra"][0] * v["ap_in"] + y["ra"][1] * v["ap_inn"]
+           + s * ca * (v["ap_in"] - v["ap_inn"])))
+    (fitted["c_buf_in"],) = _real_lstsq(
+        [s * v["buf_in"]],
+        conductance * (v["in_q"] - v["buf_in"])
+        - (y["ri"][0] * v["buf_in"] + y["ri"][1] * v["buf_inn"]
+           + s * fitted["ci"] * (v["buf_in"] - v["buf_inn"])))
     return fitted

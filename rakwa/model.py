@@ -15,6 +15,8 @@ BAND = trim.SWEEP
 NODES = {
     "in_i": "in_i",
     "in_q": "in_q",
+    "ap_in": "xdut.ap_in",
+    "buf_in": "xdut.buf_in",
     "vcm": "vcm",
     "ap_inp": "xdut.xcore.ap_inp",
     "ap_inn": "xdut.ap_inn",
@@ -50,8 +52,7 @@ def sources(vdd: float, code: int) -> list[str]:
         f"vcm vcm_src 0 dc {bench.VCM:g} ac 0",
         f"vsi si 0 dc {bench.VCM:g} ac 1",
         f"vsq sq 0 dc {bench.VCM:g} ac 0",
-        "ibias vdd ibias dc 5u",
-    ] + trim.trim_sources(vdd, code)
+    ] + bench.bias_generator() + trim.trim_sources(vdd, code) + bench.mode_sources(vdd)
 
 
 # BLOCK RUNS
@@ -69,15 +70,17 @@ def fit_deck(corner: bench.Corner) -> str:
     """The IP in place at the run corner: every code across the band, then Q and vcm runs."""
     text = bench.circuit(corner, "Rakwa model fit, the IP in place")
     saved = " ".join(list(NODES.values()) + ["si", "sq", "ibias", "vsi#branch", "vsq#branch",
-                                              "vdd#branch"])
+                                              "vdd#branch", "vgen_meter#branch"])
     # As in the trim bench, the operating point at the run temperature starts
     # from the one at 27 C, which source stepping reaches on its own.
     control = [".control", "set wr_vecnames", "set wr_singlescale", f"save {saved}",
-               "option gminsteps=0", f"option temp = {bench.TRIM_TEMP:g}", "op",
+               trim.SOURCE_STEPPING, f"option temp = {bench.TRIM_TEMP:g}", "op",
                f"option temp = {corner.temp:g}", "op",
                "let supply_a = -i(vdd)",
+               "let bias_a = i(vgen_meter)",
                "let bias_v = v(ibias)",
                'echo "supply_a = $&supply_a"',
+               'echo "bias_a = $&bias_a"',
                'echo "bias_v = $&bias_v"']
     control += drive(1, 0, 0)
     for code in range(2 ** bench.BITS):
@@ -107,7 +110,7 @@ def networks_deck(corner: bench.Corner) -> str:
         "vbuf_out fb_buf_out 0 dc 0.25",
         "",
         "* SUMMER, its amplifier holding sum_inn",
-        "xsum sum_ap sum_buf sum_vcm sum_out sum_bias vdd 0 summer",
+        "xsum sum_ap sum_buf sum_vcm sum_out sum_bias vdd vdd 0 summer",
         f"vsum_ap sum_ap 0 dc {bench.VCM + 0.05:g}",
         f"vsum_buf sum_buf 0 dc {bench.VCM + 0.05:g}",
         f"vsum_vcm sum_vcm 0 dc {bench.VCM:g}",
@@ -143,7 +146,7 @@ def opamp_deck(corner: bench.Corner) -> str:
         "rservo out servo 1g",
         "cservo servo ref 1",
         "eservo inn 0 servo 0 1",
-        "xdut cm inn out bias vdd 0 opamp",
+        "xdut cm inn out bias vdd vdd 0 opamp",
         f"cload out 0 {OPAMP_LOAD_F:g}",
         f"rload out ref {OPAMP_LOAD_OHM:g}",
         ".control",
@@ -189,9 +192,9 @@ def parameters(corner: bench.Corner, folder: Path) -> dict[str, float]:
     loop = fit.open_loop(np.real(table["frequency"]), table["gain"])
     values = {"a0": loop["a0"]}
 
-    log = run_deck(folder / "fit", "fit", fit_deck(corner))
-    supply = spice.figure(log, "supply_a")
-    bias_v = spice.figure(log, "bias_v")
+    (folder / "fit").mkdir(parents=True, exist_ok=True)
+    log, _ = trim.run_stepped(folder / "fit" / "fit.sp", folder / "fit", fit_deck(corner))
+    bias_point = spice.figures(log, ["supply_a", "bias_a", "bias_v"])
     place = folder / "fit"
     log = run_deck(folder / "networks", "networks", networks_deck(corner))
     values.update(fit.resistors(spice.figures(log, [f"{name}_ohm" for name in RESISTORS])))
@@ -200,7 +203,7 @@ def parameters(corner: bench.Corner, folder: Path) -> dict[str, float]:
     band = [read_run(place, f"band_{code}") for code in codes]
     freq = band[0]["freq"]
     cres, cin, loads = fit.allpass_input(
-        freq, *(np.array([run[name] for run in band]) for name in ("in_i", "ap_inp", "ap_inn")),
+        freq, *(np.array([run[name] for run in band]) for name in ("ap_in", "ap_inp", "ap_inn")),
         values["r1"])
     values.update(cres=cres, cin=cin, runit=fit.RUNIT)
     values.update(fit.bank(loads))
@@ -216,13 +219,10 @@ def parameters(corner: bench.Corner, folder: Path) -> dict[str, float]:
         poles = fit.in_place(values["a0"], *(np.concatenate([run[key] for run in runs])
                                              for key in ("freq", output, plus, minus)))
         values[f"gbw_{name}"], values[f"fp2_{name}"] = poles["gbw"], poles["fp2"]
-    values.update(fit.node_caps(band + [quadrature, read_run(place, "band_cm")],
-                                values, cres, cin))
-
-    # Bias pin and supply, with the bench's own feed into ibias taken out
-    pin = 5e-6 + (corner.vdd - bias_v) / 20e6
-    values["rbias"] = bias_v / pin
-    values["idd_ratio"] = (supply - pin) / pin
+    runs = band + [quadrature, read_run(place, "band_cm")]
+    values.update(fit.switch(runs))
+    values.update(fit.node_caps(runs, values, cres, cin))
+    values.update(fit.bias(bias_point["bias_v"], bias_point["bias_a"], bias_point["supply_a"]))
     # Couplings between bits may come out a little below zero, every other parameter may not
     negative = [name for name, value in values.items()
                 if not value >= 0 and not name.startswith("c1_cross")]
@@ -248,7 +248,7 @@ def model_deck(corner: bench.Corner, values: dict[str, float]) -> str:
         f".options {bench.spice_options()}",
         "",
         "* DEVICE UNDER TEST",
-        "ndut in_i in_q vcm ibias trim0 trim1 trim2 trim3 trim4 out vdd 0 rakwa_fitted",
+        "ndut in_i in_q vcm ibias trim0 trim1 trim2 trim3 trim4 en side out vdd 0 rakwa_fitted",
         f".model rakwa_fitted rakwa {cards}",
     ]
     text = "\n".join(lines) + "\n" + bench.surroundings()
@@ -277,6 +277,7 @@ FIGURE_UNITS = {
     "rp": ("rp_kohm", 1e-3),
     "rq": ("rq_kohm", 1e-3),
     "rs": ("rs_kohm", 1e-3),
+    "ron": ("ron_ohm", 1.0),
     "rbias": ("rbias_kohm", 1e-3),
     "idd_ratio": ("idd_ratio", 1.0),
 }
@@ -302,7 +303,7 @@ def measure(corner: bench.Corner) -> dict[str, float]:
     # Transistors: the trim bench's own search and every code at the run temperature
     transistors = folder / "transistors"
     transistors.mkdir(exist_ok=True)
-    log = run_deck(transistors, "trim", trim.deck(corner))
+    log, _ = trim.run_stepped(transistors / "trim.sp", transistors, trim.deck(corner))
     found = spice.figures(log, ["sense_search", "sense_run"])
     bench.check_temperature(found["sense_search"], found["sense_run"], corner.temp)
     code, _ = trim.search(transistors)

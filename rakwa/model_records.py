@@ -27,6 +27,10 @@ OWN_MISMATCH = "build/model/mismatch"
 OWN_SAMPLES = 30
 
 CARD = re.compile(r"^\.model\s+rakwa_fitted\s+rakwa\s+(.*)$", re.MULTILINE)
+KIT_LIBRARY = re.compile(r"^\.lib\s+(\S+)", re.MULTILINE)
+
+# Compiled device models of the kit, as its own .spiceinit loads them
+KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
 class RecordError(RuntimeError):
@@ -107,22 +111,29 @@ def cards(values: dict[str, float]) -> str:
     return " ".join(f"{name}={value:.9g}" for name, value in sorted(values.items()))
 
 
-def copies_deck(vdd: float, draws: list[dict[str, float]],
+def copies_deck(header: Path, draws: list[dict[str, float]],
                 codes: list[int] | None, analysis: str, with_phase: bool = False) -> str:
     """Many copies of the model, each in the trim bench's surroundings, in one netlist.
 
-    The copies share only ideal sources, so they do not load one another. With
-    codes None the trim pins of every copy follow one set of trim sources,
-    which the deck steps through every code; otherwise each copy is tied to its own code.
+    Every copy has en high and side low through 1 kohm and its own bias
+    generator, as the benches feed the IP. The copies share only ideal sources,
+    so they do not load one another. With codes None the trim pins of every
+    copy follow one set of trim sources, which the deck steps through every
+    code; otherwise each copy is tied to its own code.
     """
-    # The model has no kit device, so the deck needs no kit models. It runs
-    # outside signoff, which would otherwise hold ngspice to one thread.
-    lines = ["* Rakwa model, copies for the long records", ".control", "set num_threads=1",
-             f"pre_osdi {model.compiled_model()}", ".endc",
-             f".options {bench.spice_options()}",
-             f"vdd vdd 0 dc {vdd:g}", f"vcm vcm_src 0 dc {bench.VCM:g}",
-             f"vsi si 0 dc {bench.VCM:g} ac 1", f"vsq sq 0 dc {bench.VCM:g} ac 0"]
+    vdd = header_vdd(header)
+    # The corner's header brings the kit MOS of the bias generators. The deck
+    # runs outside signoff, so it loads the kit's compiled models and holds
+    # ngspice to one thread itself.
+    lines = ["* Rakwa model, copies for the long records", ".control", "set num_threads=1"]
+    lines += [f"pre_osdi {path}" for path in kit_osdi(header) + [model.compiled_model()]]
+    lines += [".endc", f".include {header}",
+              f".options {bench.spice_options()}",
+              f"vdd vdd 0 dc {vdd:g}", f"vcm vcm_src 0 dc {bench.VCM:g}",
+              f"vsi si 0 dc {bench.VCM:g} ac 1", f"vsq sq 0 dc {bench.VCM:g} ac 0"]
     lines += [f"vtrim{bit} trim{bit} 0 dc 0" for bit in range(bench.BITS)]
+    lines += bench.mode_sources(vdd)
+    lines += [".subckt bias_feed ibias"] + bench.bias_generator() + [".ends bias_feed", ""]
     saved = []
     for index, values in enumerate(draws):
         if codes is None:
@@ -130,14 +141,16 @@ def copies_deck(vdd: float, draws: list[dict[str, float]],
         else:
             trims = " ".join("vdd" if level else "0" for level in bench.code_bits(codes[index]))
         lines += [
-            f"n{index} in_i{index} in_q{index} vcm{index} ibias{index} {trims} out{index} vdd 0 "
-            f"draw{index}",
+            f"n{index} in_i{index} in_q{index} vcm{index} ibias{index} {trims} en{index} side{index} "
+            f"out{index} vdd 0 draw{index}",
             f".model draw{index} rakwa {cards(values)}",
             f"rsi{index} si in_i{index} {bench.SOURCE_OHM:g}",
             f"rsq{index} sq in_q{index} {bench.SOURCE_OHM:g}",
             f"rvcm{index} vcm_src vcm{index} 100",
-            f"ibias{index} vdd ibias{index} dc 5u",
-            f"ribias{index} vdd ibias{index} 20meg",
+            f"xfeed{index} ibias{index} bias_feed",
+            f"cibias{index} ibias{index} 0 0.2p",
+            f"ren{index} en_src en{index} 1k",
+            f"rside{index} side_src side{index} 1k",
             f"cload{index} out{index} 0 2p",
             f"rload{index} out{index} vcm{index} 100k",
         ]
@@ -182,6 +195,19 @@ def irr_table(run_i: dict, run_q: dict, count: int) -> np.ndarray:
     return np.array(rows)
 
 
+def kit_osdi(header: Path) -> list[Path]:
+    """The kit's compiled models, found beside the model libraries that the header names."""
+    found = KIT_LIBRARY.search(header.read_text())
+    if not found:
+        raise RecordError(f"{header} names no kit library")
+    folder = Path(found.group(1)).parent.parent / "osdi"
+    files = [folder / name for name in KIT_OSDI]
+    missing = [str(path) for path in files if not path.is_file()]
+    if missing:
+        raise RecordError(f"kit models {missing} are missing")
+    return files
+
+
 def header_vdd(header: Path) -> float:
     found = re.search(r"^\.param vdd=(\S+)", header.read_text(), re.MULTILINE)
     if not found:
@@ -190,10 +216,10 @@ def header_vdd(header: Path) -> float:
 
 
 # LONG RECORDS
-def sensitivity(folder: Path, vdd: float, values: dict, code: int) -> float:
+def sensitivity(folder: Path, header: Path, values: dict, code: int) -> float:
     """I/Q phase change at 1 MHz for a relative change of R1 C1, in degrees per unit."""
     stepped = dict(values, r1=values["r1"] * (1 + STEP))
-    run_copies(folder, copies_deck(vdd, [values, stepped], [code, code],
+    run_copies(folder, copies_deck(header, [values, stepped], [code, code],
                                    "ac lin 1 1meg 1meg", with_phase=True))
     _, run_i, run_q = read_pair(folder, "fixed")
     phases = [phasor.phase_difference_deg(complex(run_i[f"n{index}#ap_out"][0]), 1.0,
@@ -214,9 +240,9 @@ def draw_set(values: dict, spread: Spreads, slope: float, count: int) -> tuple[l
     return draws, np.column_stack([tau, gain])
 
 
-def trim_and_sweep(folder: Path, vdd: float, draws: list) -> tuple:
+def trim_and_sweep(folder: Path, header: Path, draws: list) -> tuple:
     """Trim every draw at 1 MHz as the search does, then sweep it at its own code."""
-    run_copies(folder / "search", copies_deck(vdd, draws, None, "ac lin 1 1meg 1meg"))
+    run_copies(folder / "search", copies_deck(header, draws, None, "ac lin 1 1meg 1meg"))
     by_code = []
     for code in range(2 ** bench.BITS):
         _, run_i, run_q = read_pair(folder / "search", f"code_{code}")
@@ -225,16 +251,16 @@ def trim_and_sweep(folder: Path, vdd: float, draws: list) -> tuple:
     codes = [phasor.pick_code({code: by_code[code, index] for code in range(2 ** bench.BITS)})
              for index in range(len(draws))]
 
-    run_copies(folder / "sweep", copies_deck(vdd, draws, codes, SWEEP))
+    run_copies(folder / "sweep", copies_deck(header, draws, codes, SWEEP))
     freq, run_i, run_q = read_pair(folder / "sweep", "fixed")
     return freq, irr_table(run_i, run_q, len(draws)), codes
 
 
-def mismatch_record(folder: Path, vdd: float, draws: list) -> dict:
+def mismatch_record(folder: Path, header: Path, draws: list) -> dict:
     """The draws in batches, since one netlist of a thousand copies solves far slower."""
     tables, codes = [], []
     for start in range(0, len(draws), BATCH):
-        freq, table, picked = trim_and_sweep(folder / f"batch_{start // BATCH}", vdd,
+        freq, table, picked = trim_and_sweep(folder / f"batch_{start // BATCH}", header,
                                              draws[start:start + BATCH])
         tables.append(table)
         codes += picked
@@ -245,11 +271,11 @@ def mismatch_record(folder: Path, vdd: float, draws: list) -> dict:
             "codes": codes}
 
 
-def codes_record(folder: Path, vdd: float, values: dict, picked: int) -> dict:
+def codes_record(folder: Path, header: Path, values: dict, picked: int) -> dict:
     """Image rejection across the band at the codes around the picked one, no mismatch."""
     codes = [code for code in range(picked - CODES_AROUND, picked + CODES_AROUND + 1)
              if 0 <= code < 2 ** bench.BITS]
-    run_copies(folder, copies_deck(vdd, [values] * len(codes), codes, SWEEP))
+    run_copies(folder, copies_deck(header, [values] * len(codes), codes, SWEEP))
     freq, run_i, run_q = read_pair(folder, "fixed")
     table = irr_table(run_i, run_q, len(codes))
     return {"freq_hz": freq.tolist(), "codes": codes, "irr_db": table.tolist()}
@@ -386,13 +412,13 @@ def main(argv: list[str]) -> int:
     spread = slope = record = around = None
     if RECORD_CORNER in results:
         values = fitted_card(runs, RECORD_CORNER)
-        vdd = header_vdd(runs / "spec" / "model" / RECORD_CORNER / "header.spice")
+        header = runs / "spec" / "model" / RECORD_CORNER / "header.spice"
         code = int(results[RECORD_CORNER]["code"])
+        slope = sensitivity(folder / "sensitivity", header, values, code)
         spread = find_spreads(bench.ROOT, lambda: run_own_mismatch(bench.ROOT))
-        slope = sensitivity(folder / "sensitivity", vdd, values, code)
         draws, _ = draw_set(values, spread, slope, DRAWS)
-        record = mismatch_record(folder / "mismatch", vdd, draws)
-        around = codes_record(folder / "codes", vdd, values, code)
+        record = mismatch_record(folder / "mismatch", header, draws)
+        around = codes_record(folder / "codes", header, values, code)
         plot(picture, record, around, DRAWS)
 
     printed = {corner: all_figures(runs, corner) for corner in results}

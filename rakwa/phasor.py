@@ -53,6 +53,17 @@ def gain_error_pct(i_out: complex, v_i: complex, q_out: complex, v_q: complex) -
     return (i_gain / q_gain - 1.0) * 100.0
 
 
+def _rejection_db(wanted: complex, image: complex) -> float:
+    wanted, image = abs(wanted), abs(image)
+    if wanted == 0 and image == 0:
+        raise ValueError("both wanted and image terms are zero")
+    if image == 0:
+        return math.inf
+    if wanted == 0:
+        return -math.inf
+    return 20.0 * math.log10(wanted / image)
+
+
 def irr_db(h_i: complex, h_q: complex) -> float:
     """Image rejection 10 log10(|H_I + j H_Q|^2 / |H_I - j H_Q|^2) in dB.
 
@@ -61,16 +72,19 @@ def irr_db(h_i: complex, h_q: complex) -> float:
     """
     h_i = _finite_complex(h_i, "h_i")
     h_q = _finite_complex(h_q, "h_q")
-    wanted = abs(h_i + 1j * h_q)
-    image = abs(h_i - 1j * h_q)
+    return _rejection_db(h_i + 1j * h_q, h_i - 1j * h_q)
 
-    if wanted == 0 and image == 0:
-        raise ValueError("both wanted and image terms are zero")
-    if image == 0:
-        return math.inf
-    if wanted == 0:
-        return -math.inf
-    return 20.0 * math.log10(wanted / image)
+
+def irr_side_high_db(h_i: complex, h_q: complex) -> float:
+    """Image rejection with side high, 10 log10(|H_I - j H_Q|^2 / |H_I + j H_Q|^2) in dB.
+
+    With the routes crossed the tone below the LO is kept, so the wanted and
+    image terms of irr_db exchange. Only runs taken with side high may use it,
+    because on side-low runs it reads the reciprocal.
+    """
+    h_i = _finite_complex(h_i, "h_i")
+    h_q = _finite_complex(h_q, "h_q")
+    return _rejection_db(h_i - 1j * h_q, h_i + 1j * h_q)
 
 
 def flatness_db(

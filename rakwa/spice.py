@@ -58,7 +58,8 @@ def check_log(text: str) -> None:
         raise SimulationError(first)
 
 
-def run(deck: Path, folder: Path, timeout_count: int | None = None) -> str:
+def run(deck: Path, folder: Path, timeout_count: int | None = None,
+        stop_on: re.Pattern[str] | None = None) -> str:
     """Run `ngspice -b deck` in folder, keep the output in folder/ngspice.log and return stdout.
 
     stdout and stderr are read apart, because ngspice writes its notes to
@@ -69,6 +70,10 @@ def run(deck: Path, folder: Path, timeout_count: int | None = None) -> str:
     timeout_count limits the number of output lines of both streams. ngspice
     is stopped and the run fails once it writes more, which catches a run
     that loops on warnings. There is no wall-clock limit.
+
+    stop_on stops ngspice at the first line of either stream that it matches,
+    and the run fails with that line, so that a caller that will rerun the
+    deck another way need not wait for the rest.
     """
     deck = Path(deck).resolve()
     folder = Path(folder)
@@ -95,6 +100,7 @@ def run(deck: Path, folder: Path, timeout_count: int | None = None) -> str:
     out_lines: list[str] = []
     err_lines: list[str] = []
     runaway = threading.Event()
+    stopped: list[str] = []
 
     def collect(stream, lines):
         for line in stream:
@@ -102,6 +108,11 @@ def run(deck: Path, folder: Path, timeout_count: int | None = None) -> str:
             if timeout_count is not None and len(out_lines) + len(err_lines) > timeout_count:
                 if not runaway.is_set():
                     runaway.set()
+                    process.kill()
+                break
+            if stop_on is not None and stop_on.search(line):
+                if not stopped:
+                    stopped.append(line.strip())
                     process.kill()
                 break
 
@@ -119,6 +130,9 @@ def run(deck: Path, folder: Path, timeout_count: int | None = None) -> str:
 
     if runaway.is_set():
         raise SimulationError(f"ngspice wrote more than {timeout_count} lines and was stopped")
+    if stopped:
+        first = first_error(stopped[0]) or stopped[0]
+        raise SimulationError(f"{first.replace(' in log line 1', '')} (ngspice was stopped there)")
     if returncode != 0:
         first = first_error(errors) or first_error(text)
         detail = f": {first}" if first else ""

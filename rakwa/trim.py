@@ -79,12 +79,46 @@ def ac_pair(tag: str, analysis: str, ap: str = "xdut.ap_out", buf: str = "xdut.b
 # run in memory: 1.6 GB for the 64 runs at 27 C on the extracted core, without this.
 # Every AC recomputes the operating point, and source stepping reaches it about twice
 # as fast as gmin stepping here, with the same tables to within reltol.
+SOURCE_STEPPING = "option gminsteps=0"
 SEARCH_SETUP = [
     "set wr_vecnames",
     "set wr_singlescale",
     "save si sq xdut.ap_out xdut.buf_out out vsense#branch",
-    "option gminsteps=0",
+    SOURCE_STEPPING,
 ]
+
+
+def run_stepped(path, folder, text: str) -> tuple[str, int]:
+    """Run a deck that reaches its operating points by source stepping alone.
+
+    Where source stepping fails and ngspice falls back to its transient op, it is
+    stopped there and the deck is run again with gmin stepping ahead of source
+    stepping, which is about 2.7 times slower but reaches those points. The
+    second value tells whether the
+    rerun was needed. Any other failure, or a transient op in the rerun, fails.
+    """
+    if text.count(SOURCE_STEPPING) != 1:
+        raise ValueError("the deck does not set source stepping exactly once")
+    path.write_text(text)
+    try:
+        return spice.run(path, folder, stop_on=spice.ERROR_PATTERNS["operating point failed"]), 0
+    except spice.SimulationError as error:
+        if not str(error).startswith("operating point failed"):
+            raise
+    path.write_text(text.replace(SOURCE_STEPPING, "* gmin stepping, then source stepping"))
+    return spice.run(path, folder), 1
+
+
+def ac_sources(vdd: float, code: int, side: int = 0) -> list[str]:
+    """Supply, common mode, both inputs with I driven, bias generator and CMOS pins."""
+    return [
+        "",
+        "* SOURCES",
+        "vdd vdd 0 dc {vdd}",
+        f"vcm vcm_src 0 dc {bench.VCM:g}",
+        f"vsi si 0 dc {bench.VCM:g} ac 1",
+        f"vsq sq 0 dc {bench.VCM:g} ac 0",
+    ] + bench.bias_generator() + trim_sources(vdd, code) + bench.mode_sources(vdd, side=side)
 
 
 def search_lines(vdd: float) -> list[str]:
@@ -106,15 +140,7 @@ def deck(corner: bench.Corner) -> str:
     """
     vdd = corner.vdd
     text = bench.circuit(corner, "Rakwa trim search")
-    sources = [
-        "",
-        "* SOURCES",
-        "vdd vdd 0 dc {vdd}",
-        f"vcm vcm_src 0 dc {bench.VCM:g}",
-        f"vsi si 0 dc {bench.VCM:g} ac 1",
-        f"vsq sq 0 dc {bench.VCM:g} ac 0",
-        "ibias vdd ibias dc 5u",
-    ] + trim_sources(vdd, bench.TYPICAL_CODE)
+    sources = ac_sources(vdd, bench.TYPICAL_CODE)
     control = [".control"] + SEARCH_SETUP
     control += search_lines(vdd)
     control += [f"option temp = {corner.temp:g}",
@@ -127,6 +153,41 @@ def deck(corner: bench.Corner) -> str:
             control += ac_pair(f"run_{code}", SWEEP)
     control += ["quit 0", ".endc", ".end"]
     return text + "\n".join(sources) + "\n" + "\n".join(control) + "\n"
+
+
+def side_high_deck(corner: bench.Corner, code: int) -> str:
+    """A second run at the picked code with side high, I then Q driven at 1 MHz.
+
+    The trim code does not depend on the side, so the search is not repeated.
+    As in the search, the operating point at the run temperature starts from
+    the one at 27 C.
+    """
+    vdd = corner.vdd
+    text = bench.circuit(corner, "Rakwa trim bench, side high")
+    sources = ac_sources(vdd, code, side=1)
+    control = [".control"] + SEARCH_SETUP + [
+        f"option temp = {bench.TRIM_TEMP:g}",
+        "op",
+        f"option temp = {corner.temp:g}",
+        "op",
+        "let sense = -i(vsense)",
+        'echo "sense_side_high = $&sense"',
+    ]
+    control += ac_pair("side_high", f"ac lin 1 {bench.FREQ:g} {bench.FREQ:g}")
+    control += ["quit 0", ".endc", ".end"]
+    return text + "\n".join(sources) + "\n" + "\n".join(control) + "\n"
+
+
+def side_high_irr(corner: bench.Corner, code: int, sense_run: float) -> tuple[float, int]:
+    folder = corner.folder / "side_high"
+    folder.mkdir(exist_ok=True)
+    log, retried = run_stepped(folder / "side_high.sp", folder, side_high_deck(corner, code))
+    sense = spice.figure(log, "sense_side_high")
+    bench.check_same_temperature(sense_run, sense)
+    response = read_response(folder, "side_high")
+    k = response.at(bench.FREQ)
+    return phasor.irr_side_high_db(response.out_i[k] / response.v_i[k],
+                                   response.out_q[k] / response.v_q[k]), retried
 
 
 def read_response(folder, tag: str) -> PathResponse:
@@ -158,9 +219,7 @@ def write_code_table(path, responses: dict[int, PathResponse], picked: int) -> N
 
 def measure(corner: bench.Corner) -> dict[str, float]:
     folder = corner.folder
-    path = folder / "trim.sp"
-    path.write_text(deck(corner))
-    log = spice.run(path, folder)
+    log, retried = run_stepped(folder / "trim.sp", folder, deck(corner))
     found = spice.figures(log, ["sense_search", "sense_run"])
     bench.check_temperature(found["sense_search"], found["sense_run"], corner.temp)
 
@@ -178,6 +237,8 @@ def measure(corner: bench.Corner) -> dict[str, float]:
     before = untrimmed.figures()
     result["phase_untrimmed_deg"] = before["phase_deg"]
     result["irr_untrimmed_db"] = before["irr_db"]
+    result["irr_side_high_db"], retried_side = side_high_irr(corner, code, found["sense_run"])
+    result["gmin_reruns"] = retried + retried_side
     return result
 
 

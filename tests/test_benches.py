@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rakwa import bench, channel, trim
+from rakwa import bench, channel, spice, trim
 from rakwa.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -70,6 +70,24 @@ def test_temperature_check_rejects_no_change_or_wrong_sign(seen):
 def test_temperature_check_rejects_a_move_at_27():
     with pytest.raises(RuntimeError):
         bench.check_temperature(1.0, 1.001, 27)
+
+
+def one_degree_ratio() -> float:
+    return bench.sense_ratio_expected(28)
+
+
+def test_same_temperature_accepts_solver_noise():
+    # A move of 1.001e-6 was seen between two operating points at 27 C with reltol = 1e-4
+    bench.check_same_temperature(1.0, 1.0 + 1.001e-6)
+    bench.check_same_temperature(1.0, 1.0 - 1.001e-6)
+    bench.check_temperature(1.0, 1.0 + 1.001e-6, 27)
+
+
+@pytest.mark.parametrize("ratio", [one_degree_ratio(), 1 / one_degree_ratio()])
+def test_same_temperature_rejects_one_degree(ratio):
+    assert abs(ratio - 1) == pytest.approx(1.7e-4, rel=0.01)
+    with pytest.raises(RuntimeError):
+        bench.check_same_temperature(1.0, ratio)
 
 
 # TRIM SEARCH ON SYNTHETIC TABLES
@@ -185,7 +203,8 @@ def test_circuit_brings_only_the_blocks_that_the_netlist_lacks(tmp_path):
     # The drawn core's configuration lists the core alone
     corner = bench.Corner("tt", 1.2, 27.0, tmp_path / "h", netlist_of(tmp_path, "CORE"), tmp_path, "1")
     names = included(bench.circuit(corner, "test"))
-    assert names == ["h", "n", "bias_tree.sp", "opamp.sp", "cap_bank.sp", "feedback.sp", "summer.sp", "rakwa.sp"]
+    assert names == ["h", "n", "bias_tree.sp", "opamp.sp", "cap_bank.sp", "feedback.sp", "side_select.sp",
+                     "summer.sp", "rakwa.sp"]
 
     corner = bench.Corner("tt", 1.2, 27.0, tmp_path / "h", netlist_of(tmp_path, *bench.BLOCKS), tmp_path, "1")
     assert included(bench.circuit(corner, "test")) == ["h", "n", "summer.sp", "rakwa.sp"]
@@ -235,6 +254,36 @@ def test_inverting_alter_matches_the_second_run():
         assert f"sin({' '.join(values)})" == re.search(r"sin\([^)]*\)", second[name]).group(0)
 
 
+def exchanged(image_sign):
+    """The tone lines after the side-high alters of one run."""
+    by_name = {line.split()[0]: line for line in channel.tone_lines(+1)}
+    for line in channel.exchange_tones(image_sign, 1.2):
+        name = re.match(r"alter @(\w+)\[", line).group(1)
+        if name in by_name:
+            values = line.split("= [")[1].rstrip(" ]").split()
+            by_name[name] = f"{name} x y sin({' '.join(values)})"
+    return list(by_name.values())
+
+
+@pytest.mark.parametrize("time", [0.0, 0.13e-6, 0.61e-6])
+def test_side_high_runs_exchange_the_tones(time):
+    angle = 2 * math.pi * bench.FREQ * time
+    i_3, q_3 = inputs(exchanged(+1), time)
+    i_4, q_4 = inputs(exchanged(-1), time)
+    # Largest input on in_i, then on in_q
+    assert (i_3, q_3) == pytest.approx((2 * bench.TONE_V * math.cos(angle), 0.0), abs=1e-12)
+    assert (i_4, q_4) == pytest.approx((0.0, 2 * bench.TONE_V * math.sin(angle)), abs=1e-12)
+    # The wanted part is the tone below the LO, (A cos, +A sin)
+    assert ((i_3 + i_4) / 2, (q_3 + q_4) / 2) == pytest.approx(
+        (bench.TONE_V * math.cos(angle), bench.TONE_V * math.sin(angle)), abs=1e-12)
+
+
+def test_side_high_runs_set_side_to_vdd():
+    for sign in (+1, -1):
+        lines = [line for line in channel.exchange_tones(sign, 1.08) if "@vside" in line]
+        assert lines == [f"alter @vside[pwl] = [ 0 0 {bench.RAMP_S:g} 1.08 ]"]
+
+
 # SETTLING
 
 def test_output_phasor_of_a_settled_tone():
@@ -278,15 +327,15 @@ def make_sample(runs, number, text):
     (folder / "command.log").write_text(text)
 
 
-def figures_text(code, phase, gain, irr, flatness):
+def figures_text(code, phase, gain, irr, flatness, irr_side_high=50.0):
     return (f"code = {code}\nphase_deg = {phase}\ngain_error_pct = {gain}\n"
-            f"irr_db = {irr}\nflatness_db = {flatness}\n")
+            f"irr_db = {irr}\nflatness_db = {flatness}\nirr_side_high_db = {irr_side_high}\n")
 
 
 def test_record_counts_failures_and_limits(tmp_path):
     from rakwa import record
     make_sample(tmp_path, 1, figures_text(13, 90.1, 0.2, 45.0, 0.05))
-    make_sample(tmp_path, 2, figures_text(12, 89.9, -1.5, 33.0, 0.2))
+    make_sample(tmp_path, 2, figures_text(12, 89.9, -1.5, 33.0, 0.2, irr_side_high=34.0))
     make_sample(tmp_path, 10, "Traceback\nrakwa.spice.SimulationError: timestep too small\n")
     passed, failed = record.read_samples(tmp_path)
     assert sorted(passed) == [1, 2]
@@ -295,9 +344,63 @@ def test_record_counts_failures_and_limits(tmp_path):
     row = next(line for line in text.splitlines() if line.startswith("| irr_db"))
     assert row.split("|")[1:][-2].strip() == "1"
     assert "| 39 |" in row
+    row = next(line for line in text.splitlines() if line.startswith("| irr_side_high_db"))
+    assert row.split("|")[1:][-2].strip() == "1"
+    assert "the default draw" in text
+    assert "signoff --seed 11" in record.summary(passed, failed, "a test", "11")
 
 
 def test_record_without_samples_raises(tmp_path):
     from rakwa import record
     with pytest.raises(FileNotFoundError):
         record.read_samples(tmp_path)
+
+
+# OPERATING POINT FALLBACK
+
+class FakeRun:
+    """Stands in for spice.run: fails with the given errors in turn, then passes."""
+
+    def __init__(self, errors):
+        self.errors = list(errors)
+        self.decks = []
+
+    def __call__(self, path, folder, stop_on=None):
+        self.decks.append(path.read_text())
+        self.stops = getattr(self, "stops", []) + [stop_on]
+        if self.errors:
+            raise SimulationError(self.errors.pop(0))
+        return "log"
+
+
+DECK = f"* deck\n.control\n{trim.SOURCE_STEPPING}\nop\n.endc\n"
+
+
+def test_stepped_run_passes_first_time(tmp_path, monkeypatch):
+    fake = FakeRun([])
+    monkeypatch.setattr(spice, "run", fake)
+    assert trim.run_stepped(tmp_path / "d.sp", tmp_path, DECK) == ("log", 0)
+    assert len(fake.decks) == 1
+
+
+def test_stepped_run_falls_back_to_gmin_stepping(tmp_path, monkeypatch):
+    fake = FakeRun(["operating point failed in log line 3: Note: Transient op started"])
+    monkeypatch.setattr(spice, "run", fake)
+    assert trim.run_stepped(tmp_path / "d.sp", tmp_path, DECK) == ("log", 1)
+    assert trim.SOURCE_STEPPING in fake.decks[0]
+    assert trim.SOURCE_STEPPING not in fake.decks[1]
+    # The first run stops at the fallback, the rerun goes to the end and is checked whole
+    assert fake.stops[0].search("Note: Transient op started") and fake.stops[1] is None
+
+
+@pytest.mark.parametrize("errors", [["timestep too small in log line 9: x"],
+                                    ["operating point failed in log line 3: x"] * 2])
+def test_stepped_run_fails_on_other_errors_or_a_second_fallback(tmp_path, monkeypatch, errors):
+    monkeypatch.setattr(spice, "run", FakeRun(errors))
+    with pytest.raises(SimulationError):
+        trim.run_stepped(tmp_path / "d.sp", tmp_path, DECK)
+
+
+def test_stepped_run_needs_source_stepping_set_once(tmp_path):
+    with pytest.raises(ValueError):
+        trim.run_stepped(tmp_path / "d.sp", tmp_path, "* deck\nop\n")

@@ -103,3 +103,50 @@ def test_header_vdd(tmp_path):
     header.write_text(".temp -40\n")
     with pytest.raises(records.RecordError):
         records.header_vdd(header)
+
+
+
+def kit_header(folder, supply=".param vdd=1.2\n"):
+    """A corner header and the kit folders that it names, with empty compiled models."""
+    (folder / "kit" / "models").mkdir(parents=True)
+    (folder / "kit" / "osdi").mkdir()
+    for name in records.KIT_OSDI:
+        (folder / "kit" / "osdi" / name).write_text("")
+    header = folder / "header.spice"
+    header.write_text(f".lib {folder / 'kit' / 'models' / 'cornerMOSlv.lib'} mos_tt\n{supply}")
+    return header
+
+
+def test_copies_are_fed_as_the_benches_feed_the_ip(tmp_path, monkeypatch):
+    monkeypatch.setattr(records.model, "compiled_model", lambda: tmp_path / "rakwa.osdi")
+    header = kit_header(tmp_path)
+    values = {"r1": 80e3, "rq": 100e3}
+    lines = records.copies_deck(header, [values, values], [13, 0], "ac lin 1 1meg 1meg").splitlines()
+    assert f".include {header}" in lines
+    assert f"pre_osdi {tmp_path / 'kit' / 'osdi' / 'psp103.osdi'}" in lines
+    assert "ven en_src 0 dc 1.2" in lines and "vside side_src 0 dc 0" in lines
+    for index in range(2):
+        instance = next(line for line in lines if line.startswith(f"n{index} "))
+        nodes = instance.split()[1:-1]
+        assert nodes[9:11] == [f"en{index}", f"side{index}"] and nodes[-2:] == ["vdd", "0"]
+        assert f"xfeed{index} ibias{index} bias_feed" in lines
+        assert f"ren{index} en_src en{index} 1k" in lines
+    assert "vgen_meter gen_out ibias dc 0" in lines
+
+
+def test_copies_need_the_corner_supply(tmp_path, monkeypatch):
+    monkeypatch.setattr(records.model, "compiled_model", lambda: tmp_path / "rakwa.osdi")
+    header = kit_header(tmp_path, supply="")
+    with pytest.raises(records.RecordError, match="sets no vdd"):
+        records.copies_deck(header, [{"r1": 80e3}], [13], "ac lin 1 1meg 1meg")
+
+
+def test_copies_need_the_kit_models(tmp_path, monkeypatch):
+    monkeypatch.setattr(records.model, "compiled_model", lambda: tmp_path / "rakwa.osdi")
+    header = kit_header(tmp_path)
+    (tmp_path / "kit" / "osdi" / "psp103.osdi").unlink()
+    with pytest.raises(records.RecordError, match="psp103.osdi"):
+        records.copies_deck(header, [{"r1": 80e3}], [13], "ac lin 1 1meg 1meg")
+    header.write_text(".param vdd=1.2\n")
+    with pytest.raises(records.RecordError, match="no kit library"):
+        records.copies_deck(header, [{"r1": 80e3}], [13], "ac lin 1 1meg 1meg")

@@ -10,6 +10,7 @@ from rakwa.phasor import (
     flatness_db,
     gain_error_pct,
     irr_db,
+    irr_side_high_db,
     phase_difference_deg,
     pick_code,
 )
@@ -149,6 +150,25 @@ def test_irr_small_errors(gain_error, phase_error):
     # "Design and simulation of 90 degree phase shifter", section 4.2
     approximate = 10 * math.log10(4 / (gain_error**2 + phase_error**2))
     assert result == pytest.approx(approximate, abs=0.02)
+
+
+def test_irr_side_high_exchanges_the_terms():
+    # Side high keeps the tone below the LO, whose pattern is H_I = -j H_Q
+    assert irr_side_high_db(1j, 1.0) <= -40
+    assert irr_side_high_db(1.0, 1j) >= 40
+    assert irr_side_high_db(1.0, 1.01j) == pytest.approx(46.064, abs=1e-3)
+    assert irr_side_high_db(1.01j, 1.0) == pytest.approx(-46.064, abs=1e-3)
+
+
+@pytest.mark.parametrize("h_i, h_q", [(1.02j, 1.0), (1.0, 0.98j), (1 + 0.01j, 1j), (0.3, 2j)])
+def test_irr_side_high_is_the_reciprocal_on_one_pair(h_i, h_q):
+    assert irr_side_high_db(h_i, h_q) == pytest.approx(-irr_db(h_i, h_q), abs=1e-9)
+
+
+@pytest.mark.parametrize("arguments", [(0, 0), (float("nan"), 1.0), (1.0, complex("inf"))])
+def test_irr_side_high_rejects_bad_input(arguments):
+    with pytest.raises(ValueError):
+        irr_side_high_db(*arguments)
 
 
 def test_irr_scales_with_common_gain():

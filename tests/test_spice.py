@@ -1,5 +1,6 @@
 import math
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -320,6 +321,18 @@ def test_run_fails_on_an_error_written_to_stderr(tmp_path, monkeypatch):
     deck.write_text("* stand-in\n")
     with pytest.raises(SimulationError, match="singular matrix"):
         run(deck, tmp_path)
+
+
+def test_run_stops_at_a_matching_line(tmp_path, monkeypatch):
+    # The stand-in would print "late = 1" after its pause, unless it is stopped first
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, (
+        "printf 'Note: Transient op started\\n' >&2\n"
+        "exec sh -c 'sleep 5; echo late = 1'\n")))
+    deck = tmp_path / "deck.cir"
+    deck.write_text("* stand-in\n")
+    with pytest.raises(SimulationError, match="^operating point failed"):
+        run(deck, tmp_path, stop_on=re.compile("Transient op"))
+    assert "late" not in (tmp_path / LOG_NAME).read_text()
 
 
 def test_run_missing_deck_or_folder(tmp_path):

@@ -1,0 +1,83 @@
+Rakwa wake-up from power-down
+
+* SUPPLY
+vdd vdd 0 dc {vdd}
+
+* BIAS GENERATOR OF THE RECEIVER
+* A kit PMOS mirror output on its own supply, as every bench of the IP feeds ibias
+vgen gen_vdd 0 dc {vdd}
+igen gen_vdd gen_n dc 5u
+xgen_n gen_n gen_n 0 0 sg13_lv_nmos w=4u l=12u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xgen_sink gen_ref gen_n 0 0 sg13_lv_nmos w=4u l=12u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xgen_ref gen_ref gen_ref gen_vdd gen_vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xgen_out gen_out gen_ref gen_vdd gen_vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+vgen_meter gen_out ibias dc 0
+cibias ibias 0 0.2p
+
+* COMMON MODE AND TONES
+* Wanted and image tones as the channel bench's first run, 80 mV peak on in_i
+vcm vcm_src 0 dc 0.35
+rvcm vcm_src vcm 100
+vwi si mi sin(0 0.04 1meg 0 0 90)
+vmi mi ci sin(0 0.04 1meg 0 0 90)
+vci ci 0 dc 0.35
+vwq sq mq sin(0 -0.04 1meg 0 0 0)
+vmq mq cq sin(0 0.04 1meg 0 0 0)
+vcq cq 0 dc 0.35
+rsi si in_i 1k
+rsq sq in_q 1k
+
+* TRIM AT THE TYPICAL CODE 13
+vtrim0 trim0_src 0 dc {vdd}
+vtrim1 trim1_src 0 dc 0
+vtrim2 trim2_src 0 dc {vdd}
+vtrim3 trim3_src 0 dc {vdd}
+vtrim4 trim4_src 0 dc 0
+rtrim0 trim0_src trim0 1k
+rtrim1 trim1_src trim1 1k
+rtrim2 trim2_src trim2 1k
+rtrim3 trim3_src trim3 1k
+rtrim4 trim4_src trim4 1k
+
+* EN LOW FROM 1 TO 21 US, SIDE LOW
+* The IP starts running and is powered down, so the off state that it wakes from is
+* reached as in the receiver and no operating point has to find it. The code stays on
+* its pins throughout.
+ven en_src 0 pwl(0 {vdd} 1u {vdd} 1.01u 0 21u 0 21.01u {vdd})
+vside side_src 0 dc 0
+ren en_src en 1k
+rside side_src side 1k
+
+* DEVICE UNDER TEST
+.include ../design/summer.sp
+.include ../design/rakwa.sp
+xdut in_i in_q vcm ibias trim0 trim1 trim2 trim3 trim4 en side out vdd 0 rakwa
+
+* NEXT STAGE ON THE OUTPUT
+cload out 0 2p
+rload out vcm 100k
+
+.control
+set wr_vecnames
+set wr_singlescale
+save out en vdd#branch
+* The whole-cycle amplitudes need a fine grid, so the step is held at 5 ns.
+tran 5n 36u 0 5n
+
+* OFF STATE BEFORE EN RISES
+let idd_before = 1
+meas tran idd_before avg i(vdd) from=20u to=21u
+let idd_before_na = -1e9 * idd_before
+echo "idd_before_na = $&idd_before_na"
+if idd_before_na > 1000
+  echo "error: the IP is not off before en rises, $&idd_before_na nA"
+  quit 1
+end
+
+let outv = v(out)
+let env = v(en)
+wrdata wake.txt outv env
+quit 0
+.endc
+
+.end

@@ -1,62 +1,96 @@
 # Rakwa
 
-Rakwa is a 1 MHz IF quadrature phase shifter and Hartley image-reject combiner for IHP SG13G2 (sg13_lv devices, 1.2 V). It sits behind the I/Q mixers of a low-power receiver and returns one IF signal with the image removed. The I path passes a first-order op-amp all-pass section that lags 90 degrees at 1 MHz. The Q path passes an inverting unity buffer, and an inverting summer adds the two. The buffer runs at the all-pass op-amp's noise gain of two, so the finite-GBW lag of the two op-amps cancels in the I/Q phase difference. A 5-bit binary MIM bank in the all-pass RC is set once at 27 C and nulls the process spread of R1C1.
+Rakwa is a 1 MHz IF quadrature phase shifter and Hartley image-reject combiner for IHP SG13G2 (sg13_lv devices, 1.2 V). It sits behind the I/Q mixers of a low-power receiver and returns one IF signal with the image removed. The I path passes a first-order op-amp all-pass section that lags 90 degrees at 1 MHz. The Q path passes an inverting unity buffer, and an inverting summer adds the two. The buffer runs at the all-pass op-amp's noise gain of two, so the finite-GBW lag of the two op-amps cancels in the I/Q phase difference. A 5-bit binary MIM bank in the all-pass RC is set once at 27 C and nulls the process spread of R1C1. Two static pins set the mode: en powers the IP down, and side selects whether the tone above or below the LO is kept.
 
 ```
-in_i ──1k──▶ all-pass: R1, C1 bank, 100k pair, op-amp ──ap──┐
-                 ▲ trim[4:0]                                  ├──▶ summer: 3 × 100k, op-amp ──▶ out
-in_q ──1k──▶ inverting buffer: Rin, Rf, op-amp ────────buf──┘          ▲ vcm
-ibias ─────▶ bias tree ──▶ one 5 uA current to each op-amp
+             side select
+in_i ──1k──▶ ┌─────────┐ ──▶ all-pass: R1, C1 bank, 100k pair, op-amp ──ap──┐
+             │ straight │          ▲ trim[4:0]                                 ├──▶ summer: 3 × 100k, op-amp ──▶ out
+in_q ──1k──▶ │ or cross │ ──▶ inverting buffer: Rin, Rf, op-amp ────────buf──┘          ▲ vcm
+             └─────────┘ ◀── side
+ibias ─────▶ bias tree ──▶ one 5 uA current to each op-amp       en ──▶ bias tree and every op-amp
 ```
 
-Every block is a hand-written SPICE subcircuit under `design/`. The 100 kohm networks carry MIM capacitors (Ca across the input resistor, Cb across the feedback resistor, Ca = Cb + Cn) so that both paths share one transfer factor and every op-amp keeps its phase margin. Their top plates face the op-amp inputs. The buffer's input resistor counts the 1 kohm source. R1 and every 100 kohm resistor are rppd, chosen for drift (`doc/notes/r1-drift.md`). Each unit of the C1 bank has its own switch, a series pair of NMOS with a PMOS that holds the middle node at vdd while the bit is off, so off bits do not leak onto C1 (`doc/notes/bank-switch-leakage.md`).
+Every block is a hand-written SPICE subcircuit under `design/`. The 100 kohm networks carry MIM capacitors (Ca across the input resistor, Cb across the feedback resistor, Ca = Cb + Cn) so that both paths share one transfer factor and every op-amp keeps its phase margin. Their top plates face the op-amp inputs. The buffer's input resistor counts the 1 kohm source and the side switch's typical on-resistance. R1 and every 100 kohm resistor are rppd, chosen for drift (`doc/notes/r1-drift.md`). Each unit of the C1 bank has its own switch, a series pair of NMOS with a PMOS that holds the middle node at vdd while the bit is off, so off bits do not leak onto C1 (`doc/notes/bank-switch-leakage.md`).
 
-The core (both op-amps, R1 and the C1 bank with its switches) is drawn by `layout/core.py` from the kit's PCells, 149.6 by 160.9 um (24,061 um2). It passes the kit's DRC (density and antenna rules are not run) and LVS in `signoff run signoff/core.toml`, and every row runs on its extraction. The feedback networks, the summer and the bias tree stay schematics with estimated wire loads. `doc/layout.md` gives the floorplan and the matching.
+The core (both op-amps, R1 and the C1 bank with its switches) is drawn by `layout/core.py` from the kit's PCells, 150.6 by 160.9 um (24,222 um2). It passes the kit's DRC (density and antenna rules are not run) and LVS in `signoff run signoff/core.toml`, and every row runs on its extraction. The feedback networks, the summer, the bias tree and the side select stay schematics with estimated wire loads. `doc/layout.md` gives the floorplan and the matching.
+
+## Modes
+
+| en | side | Mode |
+|---|---|---|
+| high | low | running, the tone above the LO kept (the signal convention) |
+| high | high | running, the tone below the LO kept |
+| low | either | powered down |
+
+With en low the bias tree opens its ibias input with a series NMOS and pulls its mirror gate line to vss, and each op-amp's bias line is pulled to vdd by its own PMOS, which turns off the tail, the output load and the diode together. Every op-amp output is then high impedance and rests near the inputs' common mode through the networks. The two op-amps of the core carry identical switches, so they still match. The bias generator of the receiver may stay on, since its PMOS mirror output stops at its own rail on the opened pin. Every bench models it that way, as a kit PMOS mirror output on its own supply source, so the off current is the IP's vdd source alone. The trim code stays on its pins, so waking needs no new trim.
+
+With side high, four NMOS switches (100 um each) cross the routes, so in_i drives the buffer and in_q the all-pass. A swap of I and Q turns one sideband's pattern into the other's, so the tone below the LO is kept. The trim code does not depend on the side. Every route has one switch of the same size, so both paths see the same on-resistance.
 
 ## Results
 
-The datasheet, [`doc/datasheet.md`](doc/datasheet.md), collects these figures as minimum, typical and maximum with their sources, together with noise, offset over mismatch, the trim range and the main curves.
+The datasheet, [`doc/datasheet.md`](doc/datasheet.md), collects these figures as minimum, typical and maximum with their sources, together with noise, offset over mismatch, the trim range, the largest load and the main curves.
 
-The figures below come from `signoff run signoff/rakwa.toml` as CI runs it (rows over samples) and from `make corners` (the same benches at each corner with no mismatch), with the kit's corner models: tt (1.2 V, 27 C), ss (1.08 V, -40 C, res and cap wcs) and ff (1.32 V, 85 C, res and cap bcs). Rows that name a temperature are run at it on every corner. Where a row spans corners, the worst figure is given with its place. In the netlist column, "extracted core" means the core from its extracted layout (Magic, capacitance only) with the other blocks from their schematics, and "op-amp schematic" means the op-amp alone from its schematic.
+The figures below come from `signoff run signoff/rakwa.toml` as CI runs it (rows over samples) and from `make corners` (the same benches at each corner with no mismatch, `doc/results/corners.txt`), with the kit's corner models: tt (1.2 V, 27 C), ss (1.08 V, -40 C, res and cap wcs) and ff (1.32 V, 85 C, res and cap bcs). Rows that name a temperature are run at it on every corner. Where a row spans corners, the worst figure is given with its place. In the netlist column, "extracted core" means the core from its extracted layout (Magic, capacitance only) with the other blocks, the side select among them, from their schematics, and "op-amp schematic" means the op-amp alone from its schematic.
 
 | Row | Limit | Figure | Where | Netlist |
 |---|---|---|---|---|
-| I/Q phase after trim, 27 C | 88.5 to 91.5 deg | 89.68 to 90.26 deg | 89.68 at tt, 90.26 at ff | extracted core |
-| I/Q phase after trim, 27 C, core configuration | 88.5 to 91.5 deg | 89.68 to 90.26 deg | `signoff run signoff/core.toml` | extracted core |
-| Path gain mismatch, mean and 3 sigma | -1 to 1 % | -0.38 to 0.45 % | tt, 30 mismatch samples | extracted core |
-| Image rejection after trim, 27 C | at least 35 dB | 50.5 dB | ff | extracted core |
+| I/Q phase after trim, 27 C | 88.5 to 91.5 deg | 89.68 to 90.27 deg | 89.68 at tt, 90.27 at ff | extracted core |
+| I/Q phase after trim, 27 C, core configuration | 88.5 to 91.5 deg | 89.68 to 90.27 deg | `signoff run signoff/core.toml` | extracted core |
+| Path gain mismatch, mean and 3 sigma | -1 to 1 % | -0.52 to +0.38 % | tt, 30 mismatch samples | extracted core |
+| Image rejection after trim, 27 C | at least 35 dB | 50.3 dB | ff | extracted core |
 | Image rejection, -40 to 85 C, code from 27 C | at least 30 dB | 41.7 dB | tt at 85 C | extracted core |
-| Path ratio flatness, 0.5 to 2 MHz | at most 0.15 dB | 0.095 dB | ss at 85 C | extracted core |
-| All-pass op-amp phase margin in place | at least 60 deg | 76.4 deg | ff at 85 C | extracted core |
-| Buffer op-amp phase margin in place | at least 60 deg | 74.9 deg | ff at 85 C | extracted core |
+| Path ratio flatness, 0.5 to 2 MHz | at most 0.15 dB | 0.096 dB | ss at 85 C | extracted core |
+| All-pass op-amp phase margin in place | at least 60 deg | 76.6 deg | ff at 85 C | extracted core |
+| Buffer op-amp phase margin in place | at least 60 deg | 75.1 deg | ff at 85 C | extracted core |
 | Summer op-amp phase margin in place | at least 60 deg | 65.7 deg | ff at 85 C | extracted core |
 | Op-amp GBW | at least 15 MHz | 20.4 MHz | ss at 85 C | op-amp schematic |
 | Op-amp tail margin at 0.41 V common mode | at least 0 mV | 93 mV | ss (-40 C, 1.08 V) | op-amp schematic |
-| Whole channel image rejection, typical | at least 35 dB | 50.6 dB | tt | extracted core |
+| Whole channel image rejection, typical | at least 35 dB | 51.7 dB | tt | extracted core |
 | Whole channel image rejection, every corner | at least 30 dB | 45.1 dB | ss | extracted core |
-| Supply current, bias reference included | at most 330 uA | 192 uA | tt | extracted core |
-| Model against transistors, I/Q phase, all 32 codes | at most 0.3 deg | 0.023 deg | ss (0.015 at ff) | extracted core against the model |
-| Model op-amps' least unity-gain frequency (own row) | at least 15 MHz | 21.1 MHz | ff at 85 C | model, fitted in place (extracted core, summer schematic) |
+| Supply current, en high, bias reference included | at most 330 uA | 191.8 uA | tt | extracted core |
+| Model against transistors, I/Q phase, all 32 codes | at most 0.3 deg | 0.024 deg | ss (0.014 at ff) | extracted core against the model |
+| Model op-amps' least unity-gain frequency (own row) | at least 15 MHz | 21.4 MHz | ff at 85 C | model, fitted in place (extracted core, summer schematic) |
 | Image rejection over mismatch (stretch) | at least 40 dB | 47.8 dB | tt, 30 samples | extracted core |
-| Phase within 0.5 deg (stretch) | 89.5 to 90.5 deg | 89.68 to 90.26 deg | tt and ff | extracted core |
+| Phase within 0.5 deg (stretch) | 89.5 to 90.5 deg | 89.68 to 90.27 deg | tt and ff | extracted core |
+
+The modes have rows of the project's own in `signoff/rakwa.toml`, with the same corners:
+
+| Row | Limit | Figure | Where | Netlist |
+|---|---|---|---|---|
+| Off current from vdd, en low (idd_off) | at most 200 nA | 128.5 nA | ff at 85 C (0.25 nA at ss) | extracted core |
+| Off current from vdd at typical (idd_off_typical) | at most 10 nA | 4.4 nA | tt | extracted core |
+| Wake-up, en rising to every whole-cycle amplitude within 1 % (wake) | at most 5 us | 1.7 us | tt and ss (1.6 us at ff) | extracted core |
+| Image rejection after trim, side high, 27 C (irr_side_high) | at least 35 dB | 50.4 dB | ff | extracted core |
+| Whole channel, side high, tones exchanged (function_side_high) | at least 35 dB | 51.6 dB | tt | extracted core |
+| Side switch on-resistance at 0.27 and 0.43 V (side_switch_ohm) | at most 100 ohm | 61.9 ohm | ss, 0.43 V (17.6 ohm at tt, 11.1 ohm at ff) | side select schematic |
+| Side switch off-route resistance (side_switch_off) | at least 10 Mohm | 498 Mohm | ff at 85 C | side select schematic |
+
+Two goals of the project's own sit above the specification's limits: image rejection after trim of at least 45 dB (50.3 dB) and over temperature of at least 40 dB (41.7 dB). Both pass in `signoff run`.
 
 Trim codes and untrimmed figures at 27 C (trim bench, extracted core, `make corners`). The untrimmed figures are taken at the typical code 13.
 
 | Corner | Code | Codes left below / above | Phase untrimmed | IRR untrimmed | Phase trimmed | IRR trimmed |
 |---|---|---|---|---|---|---|
-| tt | 13 | 13 / 18 | 89.68 deg | 51.7 dB | 89.68 deg | 51.7 dB |
-| ss | 2 | 2 / 29 | 79.25 deg | 20.6 dB | 90.00 deg | 54.4 dB |
-| ff | 27 | 27 / 4 | 101.12 deg | 20.2 dB | 90.26 deg | 50.5 dB |
+| tt | 13 | 13 / 18 | 89.68 deg | 51.8 dB | 89.68 deg | 51.8 dB |
+| ss | 2 | 2 / 29 | 79.23 deg | 20.5 dB | 89.98 deg | 54.3 dB |
+| ff | 27 | 27 / 4 | 101.13 deg | 20.2 dB | 90.27 deg | 50.3 dB |
 
-The whole channel (channel bench, extracted core, `make corners`) gives 78.7 mV peak of wanted output at tt, an untrimmed output offset of 0.15 mV without mismatch (0.26 mV at ss, 0.41 mV at ff), and 192 uA from the supply. Its image rejection at tt (50.6 dB) agrees with the trim bench's AC figure (51.7 dB) within 1.1 dB. The long mismatch run (`make mismatch`, extracted core, tt, 27 C) ran all 200 samples, with a gain error of -0.45 to +0.45 % at mean and 3 sigma, at least 47.8 dB of image rejection and a trimmed phase of 89.53 to 90.42 degrees. It is recorded in `doc/results/mismatch.md`.
+At tt the bank nulls an R1C1 error from -21.9 % (code 31) to +24.7 % (code 0), in mean steps of 1.52 % of R1C1 (datasheet, from the trim bench's code table of the sign-off run on the extracted core).
 
-The Verilog-A model (`model/rakwa.va`, described in `doc/model.md`) is fitted at each corner by the model bench from block runs at that corner: the op-amp open loop, the resistor networks at DC, the all-pass in place over every code and the buffer in place. It then runs at every code beside the transistors' own trim search. Over all 32 codes it is within 0.023 degree of the transistors' I/Q phase at 1 MHz. `make model` records it at every corner and runs image rejection from 0.5 to 2 MHz on the model over 1000 mismatch draws, in `doc/results/model.md`. Those are model results. The datasheet, `doc/datasheet.md`, is built by `make datasheet` from the last `signoff run`, the model record and short runs of its own.
+The whole channel (channel bench, extracted core, `make corners`) gives 78.8 mV peak of wanted output at tt, an untrimmed output offset of 0.35 mV without mismatch (0.26 mV at ss, 0.48 mV at ff), and 191.8 uA from the supply with en high, of which 5.0 uA is the bias reference into ibias. With side high and the tones exchanged it gives 51.6 dB at tt, 45.1 dB at ss and 49.3 dB at ff. The off bench at ff reads 128.5 nA, above the review's estimate of 80 nA. `doc/notes/off-current.md` splits it by block. The largest load on out that keeps 60 degrees of phase margin in every loop at every corner and temperature is 2.75 pF, with 100 kohm to vcm (`make load-sweep`, extracted core, recorded in `doc/results/load-sweep.csv`).
 
-Planted faults are patches in `tests/faults/` that `signoff run` applies to a copy. In `signoff/rakwa.toml`, ca_without_cn (Ca sized as Cb alone) is a listed miss on irr_trimmed and is caught on ratio_flatness, and miller_cap_oversized (the op-amp's Miller capacitor entered with its side doubled) is caught on opamp_gbw on the transistors and on model_unity_gain, the model's fitted op-amps. A third entry of that patch is aimed at the goal on the model's figure, which `signoff` refuses, so it stays open in `signoff/pending` with a reason starting with "tool:". In `signoff/core.toml`, r1_end_open (R1 left open at the bank) is caught by LVS.
+The long mismatch runs (`make mismatch` and `make mismatch SEED=11`, extracted core, tt, 27 C, 200 samples each) ran every sample. At the default draw the gain error is -0.48 to +0.47 % at mean and 3 sigma, the image rejection at least 46.8 dB and the trimmed phase 89.53 to 90.43 degrees. At seed 11 they are -0.58 to +0.55 %, 47.7 dB and 89.52 to 90.42 degrees. They are recorded in `doc/results/mismatch.md` and `doc/results/mismatch-seed-11.md`.
 
-Rakwa has no logic. The trim code is held on its five pins, so no logic flow, logic bench or slack check is built.
+The Verilog-A model (`model/rakwa.va`, described in `doc/model.md`) has the IP's pins, side select and power-down included. It is fitted at each corner by the model bench from block runs at that corner: the op-amp open loop, the resistor networks at DC, the all-pass in place over every code and the buffer in place, and the side switch from the drop between the pins and the internal inputs. It then runs at every code beside the transistors' own trim search. Over all 32 codes it is within 0.024 degree of the transistors' I/Q phase at 1 MHz (`make model`, extracted core). `make model` records it at every corner and runs image rejection from 0.5 to 2 MHz on the model over 1000 mismatch draws, in `doc/results/model.md`. Those are model results. No bench compares the model with the transistors at side high. The datasheet, `doc/datasheet.md`, is built by `make datasheet` from the last `signoff run`, the model record, the load sweep and short runs of its own.
 
-The six crossings of the ranges (slow MOS hot, and at 1.32 V and cold; fast MOS at 1.08 V and hot, and cold; each MOS corner against the opposite passives) are run by `make crossings` (the opamp, stability, trim and bank benches, extracted core, no mismatch) and recorded in `doc/results/crossings.md`. Every row that those benches serve is met there, at worst 42.5 dB of image rejection over temperature and 74.2 degrees of buffer phase margin (both with slow MOS and bcs passives).
+The trim search and the model's fit reach their operating points by source stepping alone, which is about 2.7 times faster than gmin stepping here. Where ngspice falls back to its transient op, the deck is run again with gmin stepping, and the bench prints gmin_reruns (`doc/notes/bias-generator-source-stepping.md`).
+
+Planted faults are patches in `tests/faults/` that `signoff run` applies to a copy. In `signoff/rakwa.toml`, ca_without_cn (Ca sized as Cb alone) is a listed miss on irr_trimmed and is caught on ratio_flatness, miller_cap_oversized (the op-amp's Miller capacitor entered with its side doubled) is caught on opamp_gbw on the transistors and on model_unity_gain, the model's fitted op-amps, and side_cross_gate (one cross switch of the side select gated by the inverter's output, so a straight and a crossed route are on together) is caught on side_switch_off. The listed miss stays, so two entries of the Ca patch rerun the trim bench. In `signoff/core.toml`, r1_end_open (R1 left open at the bank) is caught by LVS.
+
+Rakwa has no logic. The trim code, en and side are held on their pins, so no logic flow, logic bench or slack check is built.
+
+The six crossings of the ranges (slow MOS hot, and at 1.32 V and cold; fast MOS at 1.08 V and hot, and cold; each MOS corner against the opposite passives) are run by `make crossings` (the opamp, stability, trim, bank, off and side_switch benches, extracted core, no mismatch) and recorded in `doc/results/crossings.md`. Every row that those benches serve is met there, at worst 42.4 dB of image rejection over temperature (fast MOS cold), 73.9 degrees of buffer phase margin (slow MOS with bcs passives), 108 nA of off current and 61.9 ohm of side switch. idd_off_typical reads as missed there only because signoff sim applies that tt row to every crossing corner, as the record says.
 
 ## Use
 
@@ -75,17 +109,17 @@ make test
 
 It runs pytest, draws the core, compiles the model, and then runs `signoff run` on each configuration in `signoff/`: `signoff/rakwa.toml` holds every row of the specification, and `signoff/core.toml` holds the drawn core's DRC, LVS, extraction and its own row.
 
-Other targets are `make layout` (build/layout/core.gds, never committed), `make pex` (the extracted core), `make layout-png` (`doc/layout.png`), `make corners` (`doc/results/corners.txt`), `make crossings` (`doc/results/crossings.md`), `make mismatch` (200 samples, recorded in `doc/results/mismatch.md` with any failures), `make trim CORNER=ss` (the code table at 27 C), `make model-osdi` (`build/model/rakwa.osdi`), `make model` (the model bench at every corner and the long model records in `doc/results/model.md`) and `make datasheet` (`doc/datasheet.md`, after `make test` and `make model`).
+Other targets are `make layout` (build/layout/core.gds, never committed), `make pex` (the extracted core), `make layout-png` (`doc/layout.png`), `make corners` (`doc/results/corners.txt`), `make crossings` (`doc/results/crossings.md`), `make mismatch` (200 samples, recorded in `doc/results/mismatch.md` with any failures, or with `SEED=11` another draw in `doc/results/mismatch-seed-11.md`), `make load-sweep` (the stability bench over the load capacitance, `doc/results/load-sweep.csv`), `make trim CORNER=ss` (the code table at 27 C), `make model-osdi` (`build/model/rakwa.osdi`), `make model` (the model bench at every corner and the long model records in `doc/results/model.md`) and `make datasheet` (`doc/datasheet.md`, after `make test`, `make model` and `make load-sweep`).
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| `design/` | one SPICE subcircuit a block: bias_tree, opamp, cap_bank, feedback (leaves), core (drawn), summer, rakwa |
+| `design/` | one SPICE subcircuit a block: bias_tree, opamp, cap_bank, feedback, side_select (leaves), core (drawn), summer, rakwa |
 | `layout/` | KLayout scripts of the drawn core and its blocks (opamp, bank, r1, core) and the picture script |
-| `benches/` | plain ngspice decks: opamp (open loop), stability (Tian's loop gain in place), cap_bank (the bank's loss at four codes), noise and offset (for the datasheet) |
+| `benches/` | plain ngspice decks: opamp (open loop), stability (Tian's loop gain in place), cap_bank (the bank's loss at four codes), off (supply current with en low), wake (wake-up from power-down), side_switch (the side select's routes), noise and offset (for the datasheet) |
 | `model/` | the Verilog-A model |
-| `rakwa/` | the measurement package, the fit of the model, the datasheet generator, and the trim, channel and model benches, which are command benches |
+| `rakwa/` | the measurement package, the fit of the model, the datasheet generator with its template, the wake bench's post script, the load sweep's record, and the trim, channel and model benches, which are command benches |
 | `signoff/` | the configurations of the whole IP and of the drawn core, their locked rows and the pending list |
 | `crossings/` | the configuration of the crossing corners, outside CI |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |

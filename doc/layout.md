@@ -8,16 +8,18 @@ The picture is made by `make layout-png` from `build/layout/core.gds`.
 
 ## Floorplan
 
-The core is 149.6 by 160.9 um (24,061 um2).
+The core is 150.6 by 160.9 um (24,222 um2).
 
 | Block | Place (um, lower left) | Size (um) |
 |---|---|---|
 | all-pass op-amp | 4.0, 110.7 | 63.6 by 41.3 |
-| buffer op-amp | 75.6, 110.7 | 63.6 by 41.3 |
+| buffer op-amp | 76.6, 110.7 | 63.6 by 41.3 |
 | C1 bank with switches | 0, 0 | 75.7 by 102.7 |
 | R1 | 81.7, 58.8 (turned 180 degrees) | 20.0 by 41.9 |
 
 The two op-amps are the same cell, placed side by side in the same orientation, because the I/Q phase depends on their lag being equal. The vdd rail runs above them and the vss rail below them on Metal3. Channels of Metal4 tracks on either side of each op-amp carry its pins to the ports on the top edge. ap_inp joins the end of R1, the bank's top plates and the all-pass op-amp's + input on one short Metal3 run above the bank. in_i leaves on the east edge, and the trim pins are the bank's own pads on its south edge.
+
+Each op-amp's power-down switch (xmpd, a 1/0.5 um PMOS) is placed in its supply area under the bias diode, in a tongue of the supply n-well. Its drain runs up into the diode's gate bar, its source reaches the diode's own source strip in Metal2, and its gate is the op-amp's en pin on the west edge, next to bias. The outermost track on the west of each op-amp takes en up past the vdd rail, where one Metal3 run joins the two, and the all-pass op-amp's track goes on to the single en port on the top edge.
 
 ## Matching
 

@@ -8,9 +8,9 @@ The phase figures are |model - transistors| of the I/Q phase at 1 MHz, over all 
 
 | Corner | Code | All codes | Trimmed code | Band, trimmed code | IRR model / transistors | Gain error model / transistors | Least unity gain | A0 | C1 code 0 to 31 | C1 step |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 13 | 0.023 deg | 0.013 deg | 0.164 deg | 52.2 / 51.7 dB | -0.091 / -0.016 % | 24.1 MHz | 62.6 dB | 1.614 to 2.556 pF | 30.4 fF |
-| ss | 2 | 0.023 deg | 0.014 deg | 0.128 deg | 44.8 / 44.9 dB | +0.289 / +0.356 % | 29.8 MHz | 64.7 dB | 1.753 to 2.789 pF | 33.4 fF |
-| ff | 27 | 0.015 deg | 0.011 deg | 0.228 deg | 49.0 / 49.2 dB | -0.432 / -0.338 % | 21.1 MHz | 59.8 dB | 1.477 to 2.325 pF | 27.4 fF |
+| tt | 13 | 0.022 deg | 0.013 deg | 0.164 deg | 52.2 / 51.8 dB | -0.096 / -0.019 % | 24.0 MHz | 62.6 dB | 1.614 to 2.557 pF | 30.4 fF |
+| ss | 2 | 0.024 deg | 0.014 deg | 0.130 deg | 44.9 / 45.0 dB | +0.293 / +0.362 % | 28.8 MHz | 64.7 dB | 1.753 to 2.789 pF | 33.4 fF |
+| ff | 27 | 0.014 deg | 0.011 deg | 0.228 deg | 49.0 / 49.4 dB | -0.439 / -0.341 % | 21.4 MHz | 59.8 dB | 1.477 to 2.325 pF | 27.4 fF |
 
 ## Fitted parameters
 
@@ -21,68 +21,71 @@ As the model bench prints them (capacitances in fF, resistances in kohm).
 | a0_db | 62.594 | 64.739 | 59.77 |
 | ra_kohm | 99.998 | 108.92 | 91.031 |
 | rb_kohm | 99.999 | 108.92 | 91.032 |
-| ri_kohm | 100.2 | 109.14 | 91.214 |
+| ri_kohm | 100.2 | 109.14 | 91.215 |
 | rf_kohm | 99.999 | 108.92 | 91.032 |
 | rp_kohm | 99.997 | 108.92 | 91.031 |
 | rq_kohm | 99.997 | 108.92 | 91.031 |
 | rs_kohm | 99.999 | 108.92 | 91.038 |
 | r1_kohm | 79.998 | 87.139 | 72.825 |
-| cres_ff | 2.4103 | 2.6964 | 1.929 |
-| cin_ff | 374.08 | 382.82 | 372.11 |
-| c1_fixed_ff | 1614.2 | 1752.8 | 1477.1 |
+| cres_ff | 2.4022 | 2.6608 | 1.9513 |
+| cin_ff | 373.73 | 379.35 | 373.66 |
+| c1_fixed_ff | 1614.3 | 1752.9 | 1477.2 |
 | c1_bit0_ff | 30.55 | 33.584 | 27.517 |
 | c1_bit1_ff | 61.102 | 67.171 | 55.036 |
 | c1_bit2_ff | 122.2 | 134.34 | 110.07 |
 | c1_bit3_ff | 244.17 | 268.44 | 219.91 |
-| c1_bit4_ff | 484.26 | 532.78 | 435.77 |
-| c1_cross01_ff | 0.44908 | 0.45254 | 0.44501 |
-| c1_cross02_ff | 0.0019413 | 0.0018129 | 0.0021059 |
-| c1_cross03_ff | 0.14069 | 0.14169 | 0.13954 |
-| c1_cross04_ff | -0.00029886 | -0.00019312 | -0.00037591 |
-| c1_cross12_ff | 0.27832 | 0.28052 | 0.27577 |
-| c1_cross13_ff | 0.4511 | 0.45448 | 0.44717 |
-| c1_cross14_ff | 0.002759 | 0.0027162 | 0.0029053 |
-| c1_cross23_ff | 1.1777 | 1.1869 | 1.1671 |
-| c1_cross24_ff | 0.89749 | 0.90478 | 0.88911 |
-| c1_cross34_ff | 2.658 | 2.6796 | 2.6331 |
-| gbw_allpass_mhz | 32.887 | 36.102 | 31.762 |
-| fp2_allpass_mhz | 88.027 | 867.77 | 45.09 |
-| gbw_buffer_mhz | 32.298 | 35.607 | 30.865 |
-| fp2_buffer_mhz | 62.723 | 195.33 | 40.041 |
-| gbw_summer_mhz | 32.224 | 35.485 | 30.834 |
-| fp2_summer_mhz | 27.212 | 45.915 | 19.831 |
-| cn_ap_ff | 96.348 | 92.413 | 102.98 |
-| ca_ff | 756.28 | 843.39 | 669.3 |
-| cb_ff | 711.6 | 794.14 | 629.01 |
-| ci_ff | 736.5 | 824.36 | 649.81 |
-| cf_ff | 691.88 | 775.27 | 609.53 |
-| cn_buf_ff | 92.204 | 88.339 | 99.005 |
-| cl_ff | 295.54 | 324.97 | 266.1 |
-| cn_sum_ff | 107.94 | 101.78 | 117.37 |
-| c_in_i_ff | 84.116 | 76.567 | 90.958 |
-| c_in_q_ff | 100.36 | 90.217 | 109.71 |
-| rbias_kohm | 95.755 | 99.874 | 91.629 |
-| idd_ratio | 37.201 | 36.04 | 38.025 |
+| c1_bit4_ff | 484.26 | 532.77 | 435.77 |
+| c1_cross01_ff | 0.44908 | 0.45254 | 0.44502 |
+| c1_cross02_ff | 0.0019409 | 0.0018103 | 0.0021075 |
+| c1_cross03_ff | 0.14069 | 0.14168 | 0.13954 |
+| c1_cross04_ff | -0.00030029 | -0.00020314 | -0.00036964 |
+| c1_cross12_ff | 0.27832 | 0.28051 | 0.27578 |
+| c1_cross13_ff | 0.45109 | 0.45447 | 0.44718 |
+| c1_cross14_ff | 0.0027562 | 0.0026962 | 0.0029179 |
+| c1_cross23_ff | 1.1777 | 1.1868 | 1.1671 |
+| c1_cross24_ff | 0.89748 | 0.90474 | 0.88914 |
+| c1_cross34_ff | 2.658 | 2.6795 | 2.6331 |
+| gbw_allpass_mhz | 32.799 | 35.106 | 32.175 |
+| fp2_allpass_mhz | 87.582 | 592.98 | 44.944 |
+| gbw_buffer_mhz | 32.215 | 34.646 | 31.252 |
+| fp2_buffer_mhz | 62.394 | 166.78 | 40.667 |
+| gbw_summer_mhz | 32.142 | 34.529 | 31.22 |
+| fp2_summer_mhz | 27.121 | 43.451 | 20.072 |
+| ron_ohm | 12.649 | 28.899 | 9.3542 |
+| c_in_i_ff | 159.01 | 157.48 | 157.92 |
+| c_in_q_ff | 160.03 | 157.65 | 161.22 |
+| cn_ap_ff | 96.853 | 93.074 | 103.27 |
+| ca_ff | 756.31 | 842.88 | 669.76 |
+| cb_ff | 711.62 | 793.64 | 629.44 |
+| ci_ff | 736.7 | 823.62 | 650.48 |
+| cf_ff | 692.08 | 774.56 | 610.17 |
+| cn_buf_ff | 92.64 | 88.865 | 99.257 |
+| cl_ff | 295.54 | 324.96 | 266.11 |
+| cn_sum_ff | 108.05 | 102.17 | 117.17 |
+| c_ap_in_ff | 254.11 | 242.7 | 266.78 |
+| c_buf_in_ff | 269.04 | 256.24 | 281.91 |
+| rbias_kohm | 96.66 | 128.25 | 90.938 |
+| idd_ratio | 37.205 | 36.083 | 37.942 |
 
 ## Image rejection over mismatch (model result)
 
-1000 draws with a fixed seed. Each draw moves R1 C1 and the summer's Q weight by normal draws whose sigmas come from the transistor mismatch run in `build/mismatch/spec/trim` (200 samples): the untrimmed phase sigma of 0.0944 deg, divided by the model's phase slope of -58.73 deg per unit of R1 C1, gives 0.161 % on R1 C1, and the gain error sigma of 0.1506 % goes on the Q weight. Every draw is trimmed as the search does, at 1 MHz over all 32 codes, and then swept at its own code.
+1000 draws with a fixed seed. Each draw moves R1 C1 and the summer's Q weight by normal draws whose sigmas come from the transistor mismatch run in `build/mismatch/spec/trim` (200 samples): the untrimmed phase sigma of 0.0903 deg, divided by the model's phase slope of -58.73 deg per unit of R1 C1, gives 0.154 % on R1 C1, and the gain error sigma of 0.1574 % goes on the Q weight. Every draw is trimmed as the search does, at 1 MHz over all 32 codes, and then swept at its own code.
 
 | Frequency | Mean | Sigma | Mean - 3 sigma | Least |
 |---|---|---|---|---|
 | 0.50 MHz | 9.6 dB | 0.03 dB | 9.5 dB | 9.4 dB |
 | 0.75 MHz | 17.0 dB | 0.07 dB | 16.8 dB | 16.6 dB |
-| 0.90 MHz | 25.9 dB | 0.21 dB | 25.3 dB | 24.9 dB |
-| 0.95 MHz | 32.5 dB | 0.43 dB | 31.2 dB | 30.5 dB |
-| 1.00 MHz | 52.5 dB | 3.21 dB | 42.9 dB | 47.1 dB |
-| 1.05 MHz | 31.5 dB | 0.44 dB | 30.2 dB | 30.9 dB |
-| 1.10 MHz | 26.0 dB | 0.22 dB | 25.3 dB | 25.7 dB |
-| 1.25 MHz | 18.9 dB | 0.10 dB | 18.6 dB | 18.7 dB |
+| 0.90 MHz | 25.9 dB | 0.19 dB | 25.3 dB | 24.9 dB |
+| 0.95 MHz | 32.6 dB | 0.40 dB | 31.4 dB | 30.6 dB |
+| 1.00 MHz | 52.4 dB | 3.02 dB | 43.3 dB | 47.1 dB |
+| 1.05 MHz | 31.5 dB | 0.40 dB | 30.3 dB | 30.9 dB |
+| 1.10 MHz | 26.0 dB | 0.20 dB | 25.4 dB | 25.7 dB |
+| 1.25 MHz | 18.9 dB | 0.09 dB | 18.6 dB | 18.7 dB |
 | 1.50 MHz | 13.8 dB | 0.05 dB | 13.7 dB | 13.7 dB |
-| 1.75 MHz | 11.1 dB | 0.04 dB | 11.0 dB | 11.1 dB |
+| 1.75 MHz | 11.1 dB | 0.03 dB | 11.0 dB | 11.1 dB |
 | 2.00 MHz | 9.4 dB | 0.03 dB | 9.3 dB | 9.3 dB |
 
-Codes picked (draws): 12 (29), 13 (971).
+Codes picked (draws): 12 (22), 13 (978).
 
 ## Codes around the picked one (model result, no mismatch)
 
@@ -90,7 +93,7 @@ Codes picked (draws): 12 (29), 13 (971).
 |---|---|---|---|---|---|
 | 11 | 9.2 dB | 23.6 dB | 37.5 dB | 29.2 dB | 9.7 dB |
 | 12 | 9.4 dB | 24.7 dB | 45.3 dB | 27.4 dB | 9.5 dB |
-| 13 | 9.6 dB | 25.9 dB | 52.2 dB | 26.0 dB | 9.4 dB |
+| 13 | 9.6 dB | 26.0 dB | 52.2 dB | 26.0 dB | 9.4 dB |
 | 14 | 9.8 dB | 27.3 dB | 40.1 dB | 24.8 dB | 9.2 dB |
 | 15 | 9.9 dB | 29.0 dB | 35.2 dB | 23.7 dB | 9.0 dB |
 
@@ -99,10 +102,10 @@ Codes picked (draws): 12 (29), 13 (971).
 ## Sign-off output
 
 ```
-model tt: phase_delta_deg=0.022663, phase_delta_trimmed_deg=0.013182, phase_delta_band_deg=0.16378, code=13, worst_code=31, irr_model_db=52.221, irr_transistors_db=51.659, gain_error_model_pct=-0.091327, gain_error_transistors_pct=-0.016494, c1_code0_pf=1.6142, c1_code31_pf=2.5565, c1_step_ff=30.396, unity_gain_mhz=24.116, a0_db=62.594, ra_kohm=99.998, rb_kohm=99.999, ri_kohm=100.2, rf_kohm=99.999, rp_kohm=99.997, rq_kohm=99.997, rs_kohm=99.999, r1_kohm=79.998, cres_ff=2.4103, cin_ff=374.08, c1_fixed_ff=1614.2, c1_bit0_ff=30.55, c1_bit1_ff=61.102, c1_bit2_ff=122.2, c1_bit3_ff=244.17, c1_bit4_ff=484.26 and 28 more
-model ss: phase_delta_deg=0.023126, phase_delta_trimmed_deg=0.013861, phase_delta_band_deg=0.12842, code=2, worst_code=31, irr_model_db=44.769, irr_transistors_db=44.93, gain_error_model_pct=0.28919, gain_error_transistors_pct=0.35631, c1_code0_pf=1.7528, c1_code31_pf=2.7891, c1_step_ff=33.43, unity_gain_mhz=29.773, a0_db=64.739, ra_kohm=108.92, rb_kohm=108.92, ri_kohm=109.14, rf_kohm=108.92, rp_kohm=108.92, rq_kohm=108.92, rs_kohm=108.92, r1_kohm=87.139, cres_ff=2.6964, cin_ff=382.82, c1_fixed_ff=1752.8, c1_bit0_ff=33.584, c1_bit1_ff=67.171, c1_bit2_ff=134.34, c1_bit3_ff=268.44, c1_bit4_ff=532.78 and 28 more
-model ff: phase_delta_deg=0.014548, phase_delta_trimmed_deg=0.011146, phase_delta_band_deg=0.22849, code=27, worst_code=31, irr_model_db=48.966, irr_transistors_db=49.219, gain_error_model_pct=-0.43199, gain_error_transistors_pct=-0.33835, c1_code0_pf=1.4771, c1_code31_pf=2.3254, c1_step_ff=27.364, unity_gain_mhz=21.111, a0_db=59.77, ra_kohm=91.031, rb_kohm=91.032, ri_kohm=91.214, rf_kohm=91.032, rp_kohm=91.031, rq_kohm=91.031, rs_kohm=91.038, r1_kohm=72.825, cres_ff=1.929, cin_ff=372.11, c1_fixed_ff=1477.1, c1_bit0_ff=27.517, c1_bit1_ff=55.036, c1_bit2_ff=110.07, c1_bit3_ff=219.91, c1_bit4_ff=435.77 and 28 more
-row model_agreement, met on the schematic: 0.0231262 deg (at most 0.3) at ss; 3 values from 0.014548 to 0.023126
-row model_unity_gain, met on the schematic: 21.1108 MHz (at least 15) at ff; 3 values from 21.111 to 29.773
-Not a sign-off. Schematic of bias_tree, opamp, cap_bank, feedback; runs in build/model/bench/spec
+model tt: phase_delta_deg=0.02248, phase_delta_trimmed_deg=0.012991, phase_delta_band_deg=0.1639, code=13, worst_code=31, irr_model_db=52.164, irr_transistors_db=51.763, gain_error_model_pct=-0.096372, gain_error_transistors_pct=-0.018693, c1_code0_pf=1.6143, c1_code31_pf=2.5566, c1_step_ff=30.396, unity_gain_mhz=24.049, a0_db=62.594, ra_kohm=99.998, rb_kohm=99.999, ri_kohm=100.2, rf_kohm=99.999, rp_kohm=99.997, rq_kohm=99.997, rs_kohm=99.999, r1_kohm=79.998, cres_ff=2.4022, cin_ff=373.73, c1_fixed_ff=1614.3, c1_bit0_ff=30.55, c1_bit1_ff=61.102, c1_bit2_ff=122.2, c1_bit3_ff=244.17, c1_bit4_ff=484.26 and 31 more
+model ss: phase_delta_deg=0.023787, phase_delta_trimmed_deg=0.014345, phase_delta_band_deg=0.12964, code=2, worst_code=31, irr_model_db=44.945, irr_transistors_db=45.049, gain_error_model_pct=0.2926, gain_error_transistors_pct=0.36173, c1_code0_pf=1.7529, c1_code31_pf=2.7892, c1_step_ff=33.429, unity_gain_mhz=28.785, a0_db=64.739, ra_kohm=108.92, rb_kohm=108.92, ri_kohm=109.14, rf_kohm=108.92, rp_kohm=108.92, rq_kohm=108.92, rs_kohm=108.92, r1_kohm=87.139, cres_ff=2.6608, cin_ff=379.35, c1_fixed_ff=1752.9, c1_bit0_ff=33.584, c1_bit1_ff=67.171, c1_bit2_ff=134.34, c1_bit3_ff=268.44, c1_bit4_ff=532.77 and 31 more
+model ff: phase_delta_deg=0.013907, phase_delta_trimmed_deg=0.010549, phase_delta_band_deg=0.22798, code=27, worst_code=31, irr_model_db=48.976, irr_transistors_db=49.38, gain_error_model_pct=-0.43906, gain_error_transistors_pct=-0.341, c1_code0_pf=1.4772, c1_code31_pf=2.3255, c1_step_ff=27.365, unity_gain_mhz=21.372, a0_db=59.77, ra_kohm=91.031, rb_kohm=91.032, ri_kohm=91.215, rf_kohm=91.032, rp_kohm=91.031, rq_kohm=91.031, rs_kohm=91.038, r1_kohm=72.825, cres_ff=1.9513, cin_ff=373.66, c1_fixed_ff=1477.2, c1_bit0_ff=27.517, c1_bit1_ff=55.036, c1_bit2_ff=110.07, c1_bit3_ff=219.91, c1_bit4_ff=435.77 and 31 more
+row model_agreement, met on the schematic: 0.0237872 deg (at most 0.3) at ss; 3 values from 0.013907 to 0.023787
+row model_unity_gain, met on the schematic: 21.3725 MHz (at least 15) at ff; 3 values from 21.372 to 28.785
+Not a sign-off. Schematic of bias_tree, opamp, cap_bank, feedback, side_select; runs in build/model/bench/spec
 ```
