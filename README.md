@@ -111,6 +111,8 @@ It runs pytest, draws the core, compiles the model, and then runs `signoff run` 
 
 Other targets are `make layout` (build/layout/core.gds, never committed), `make pex` (the extracted core), `make layout-png` (`doc/layout.png`), `make corners` (`doc/results/corners.txt`), `make crossings` (`doc/results/crossings.md`), `make mismatch` (200 samples, recorded in `doc/results/mismatch.md` with any failures, or with `SEED=11` another draw in `doc/results/mismatch-seed-11.md`), `make load-sweep` (the stability bench over the load capacitance, `doc/results/load-sweep.csv`), `make trim CORNER=ss` (the code table at 27 C), `make model-osdi` (`build/model/rakwa.osdi`), `make model` (the model bench at every corner and the long model records in `doc/results/model.md`) and `make datasheet` (`doc/datasheet.md`, after `make test`, `make model` and `make load-sweep`).
 
+`.ci/run` on a clean clone of the commit that added the modes, with an empty HOME, ran in 14 min 24 s wall on 8 cores. Of that, the planted faults of `signoff/rakwa.toml` took 8 min 13 s. One trim run under the Ca patch (ss, -40 C) took the rerun with gmin stepping.
+
 ## Layout of the project
 
 | Folder | Contents |
