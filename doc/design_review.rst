@@ -80,7 +80,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - DR14
      - Every bench fed ibias from an ideal 5 uA source on the IP's vdd. With en low and the tree's input switch open, the pin rose to 5.5 V (junction breakdown) or 1.57 V, and the off current read about 5 uA.
      - high
-     - Every bench of the IP models the receiver's bias generator as a kit PMOS mirror output (4/4 um pair, 5 uA reference) on its own supply source at the bench's vdd, so an opened pin stops at that rail. The off current is the IP's vdd source alone, and the channel bench adds the current into ibias to its supply current, so the bias reference still counts there.
+     - Every bench of the IP models the receiver's bias generator as a kit PMOS mirror output (4/4 um pair) on its own supply source at the bench's vdd, so an opened pin stops at that rail. Its 5 uA reference enters through a 4/12 um NMOS mirror, so that source stepping can pass (doc/notes/bias-generator-source-stepping.md), and the pin takes 4.87 to 5.13 uA over the corners. The off current is the IP's vdd source alone, and the channel bench adds the current into ibias to its supply current, so the bias reference still counts there.
      - The off bench at every corner (idd_off, idd_off_typical), which fails when v(ibias) leaves 0 to vdd + 0.1 V.
    * - DR15
      - The side-high image rejection taken from side-low AC runs is the reciprocal, -51.7 dB at tt.

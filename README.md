@@ -23,7 +23,7 @@ The core (both op-amps, R1 and the C1 bank with its switches) is drawn by `layou
 | high | high | running, the tone below the LO kept |
 | low | either | powered down |
 
-With en low the bias tree opens its ibias input with a series NMOS and pulls its mirror gate line to vss, and each op-amp's bias line is pulled to vdd by its own PMOS, which turns off the tail, the output load and the diode together. Every op-amp output is then high impedance and rests near the inputs' common mode through the networks. The two op-amps of the core carry identical switches, so they still match. The bias generator of the receiver may stay on, since its PMOS mirror output stops at its own rail on the opened pin. Every bench models it that way, as a kit PMOS mirror output on its own supply source, so the off current is the IP's vdd source alone. The trim code stays on its pins, so waking needs no new trim.
+With en low the bias tree opens its ibias input with a series NMOS and pulls its mirror gate line to vss, and each op-amp's bias line is pulled to vdd by its own PMOS, which turns off the tail, the output load and the diode together. Every op-amp output is then high impedance and rests near the inputs' common mode through the networks. The two op-amps of the core carry identical switches, so they still match. The bias generator of the receiver may stay on, since its PMOS mirror output stops at its own rail on the opened pin. Every bench models it that way, as a kit PMOS mirror output on its own supply source fed with 5 uA through an NMOS mirror, so the off current is the IP's vdd source alone. The pin takes 5.02 uA at tt, 4.87 uA at ss and 5.13 uA at ff from it (one operating point of the generator alone into 0.49 V). The trim code stays on its pins, so waking needs no new trim.
 
 With side high, four NMOS switches (100 um each) cross the routes, so in_i drives the buffer and in_q the all-pass. A swap of I and Q turns one sideband's pattern into the other's, so the tone below the LO is kept. The trim code does not depend on the side. Every route has one switch of the same size, so both paths see the same on-resistance.
 
