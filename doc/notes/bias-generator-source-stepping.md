@@ -8,4 +8,4 @@ We now bring the reference in through an NMOS mirror: the ideal 5 uA flows from 
 
 The NMOS pair adds its own mirror error, because the sink's drain sits at vdd less the PMOS diode's Vsg while the diode sits at its Vgs. With 4/4 um NMOS the pin took 5.17 uA at tt and 5.40 uA at ff into 0.49 V (one operating point of the generator alone). With 4/12 um NMOS it takes 5.02 uA at tt, 4.87 uA at ss and 5.13 uA at ff, and the PMOS pair stays at 4/4 um.
 
-Source stepping stayed fragile. In the first sign-off run after the change, the trim bench under the planted Ca patch fell back to the transient op at ss and -40 C, although the patch changes no DC path. So the trim search, the channel search and the model fit now stop ngspice at the first fallback and run the deck again with gmin stepping ahead of source stepping (trim.run_stepped), and print gmin_reruns. In the clean sign-off run none of the 42 bench runs needed it. In CI on a clean clone the same faulted run took the rerun and passed.
+Source stepping stayed fragile. In a later sign-off run, with the NMOS pair at 4/12 um, the trim bench under the planted Ca patch fell back to the transient op at ss and -40 C, although the patch changes no DC path. So the trim search, the channel search and the model fit now stop ngspice at the first fallback and run the deck again with gmin stepping ahead of source stepping (trim.run_stepped), and print gmin_reruns. In the clean sign-off run none of the 42 bench runs needed it. In CI on a clean clone the same faulted run took the rerun and passed.
