@@ -42,9 +42,10 @@ ren en_src en 1k
 rside side_src side 1k
 
 * DEVICE UNDER TEST
-.include ../design/summer.sp
 .include ../design/rakwa.sp
+.include ../design/top_wires.sp
 xdut in_i in_q vcm ibias trim0 trim1 trim2 trim3 trim4 en side out vdd 0 rakwa
+xwires xdut.ap_in xdut.buf_in xdut.ap_inn xdut.ap_out xdut.buf_inn xdut.buf_out xdut.bias_ap xdut.bias_buf xdut.bias_sum en vcm out 0 top_wires
 
 * NEXT STAGE ON THE OUTPUT
 cload out 0 2p

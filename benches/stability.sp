@@ -40,63 +40,23 @@ ven en 0 dc {vdd}
 vside side 0 dc 0
 
 * THE CIRCUIT, AS IN THE TOP LEVEL
+* Each loop is opened at a leaf's port: the core's op-amp outputs, and the summer's
+* amplifier output, which the top cell joins to out by one wire.
 xside in_i in_q ap_in buf_in side vdd 0 side_select
 xbias ibias bias_ap bias_buf bias_sum en vdd 0 bias_tree
 xcore ap_in ap_inn ap_amp buf_inn buf_amp vcm trim0 trim1 trim2 trim3 trim4 bias_ap bias_buf en vdd 0 core
 xfb ap_in buf_in ap_inn ap_out buf_inn buf_out 0 feedback
-cw_bias_ap bias_ap 0 5f
-cw_bias_buf bias_buf 0 5f
-cw_bias_sum bias_sum 0 10f
-cw_vcm vcm 0 10f
+xsum ap_out buf_out vcm out sum_amp bias_sum en vdd 0 summer
+.include ../design/top_wires.sp
+xwires ap_in buf_in ap_inn ap_out buf_inn buf_out bias_ap bias_buf bias_sum en vcm out 0 top_wires
 
-* PROBES AT THE ALL-PASS AND BUFFER OUTPUTS
+* PROBES AT THE THREE AMPLIFIER OUTPUTS
 vprobe_ap ap_out ap_amp dc 0 ac 0
 iprobe_ap 0 ap_amp dc 0 ac 0
 vprobe_buf buf_out buf_amp dc 0 ac 0
 iprobe_buf 0 buf_amp dc 0 ac 0
-
-* SUMMER, OPENED AT ITS AMPLIFIER OUTPUT
-* Device for device the summer subcircuit, whose amplifier output is internal.
-* The test suite compares these lines, wire loads included, with the summer block.
-xsum_amp vcm sum_inn sum_amp bias_sum en vdd 0 opamp
 vprobe_sum out sum_amp dc 0 ac 0
 iprobe_sum 0 sum_amp dc 0 ac 0
-xrp1 ap_out rp1 0 rppd w=1u l=38.65u b=0
-xrp2 rp1 rp2 0 rppd w=1u l=38.65u b=0
-xrp3 rp2 rp3 0 rppd w=1u l=38.65u b=0
-xrp4 rp3 rp4 0 rppd w=1u l=38.65u b=0
-xrp5 rp4 rp5 0 rppd w=1u l=38.65u b=0
-xrp6 rp5 rp6 0 rppd w=1u l=38.65u b=0
-xrp7 rp6 rp7 0 rppd w=1u l=38.65u b=0
-xrp8 rp7 rp8 0 rppd w=1u l=38.65u b=0
-xrp9 rp8 rp9 0 rppd w=1u l=38.65u b=0
-xrp10 rp9 sum_inn 0 rppd w=1u l=38.65u b=0
-xrq1 buf_out rq1 0 rppd w=1u l=38.65u b=0
-xrq2 rq1 rq2 0 rppd w=1u l=38.65u b=0
-xrq3 rq2 rq3 0 rppd w=1u l=38.65u b=0
-xrq4 rq3 rq4 0 rppd w=1u l=38.65u b=0
-xrq5 rq4 rq5 0 rppd w=1u l=38.65u b=0
-xrq6 rq5 rq6 0 rppd w=1u l=38.65u b=0
-xrq7 rq6 rq7 0 rppd w=1u l=38.65u b=0
-xrq8 rq7 rq8 0 rppd w=1u l=38.65u b=0
-xrq9 rq8 rq9 0 rppd w=1u l=38.65u b=0
-xrq10 rq9 sum_inn 0 rppd w=1u l=38.65u b=0
-xrs1 sum_inn rs1 0 rppd w=1u l=38.65u b=0
-xrs2 rs1 rs2 0 rppd w=1u l=38.65u b=0
-xrs3 rs2 rs3 0 rppd w=1u l=38.65u b=0
-xrs4 rs3 rs4 0 rppd w=1u l=38.65u b=0
-xrs5 rs4 rs5 0 rppd w=1u l=38.65u b=0
-xrs6 rs5 rs6 0 rppd w=1u l=38.65u b=0
-xrs7 rs6 rs7 0 rppd w=1u l=38.65u b=0
-xrs8 rs7 rs8 0 rppd w=1u l=38.65u b=0
-xrs9 rs8 rs9 0 rppd w=1u l=38.65u b=0
-xrs10 rs9 out 0 rppd w=1u l=38.65u b=0
-xcl sum_inn out cap_cmim w=14u l=14u
-cw_amp_inp vcm 0 3f
-cw_sum_inn sum_inn 0 6f
-cw_out out 0 15f
-cw_amp_bias bias_sum 0 3f
-cbp_out out 0 3.3f  ; bottom plate of the lead capacitor
 
 * NEXT STAGE
 * The load is a parameter for the sweep of make load-sweep.

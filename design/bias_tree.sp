@@ -19,10 +19,4 @@ XMap bias_ap mirror vss vss sg13_lv_nmos w=4u l=12u ng=1 as=1.36p ad=1.36p ps=8.
 XMbuf bias_buf mirror vss vss sg13_lv_nmos w=4u l=12u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1:1, long L for rout and matching
 XMsum bias_sum mirror vss vss sg13_lv_nmos w=4u l=12u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1:1, long L for rout and matching
 
-* WIRE LOAD
-Cwire_ibias ibias vss 20f $ wire load
-Cwire_mirror mirror vss 5f $ wire load
-Cwire_ap bias_ap vss 20f $ wire load
-Cwire_buf bias_buf vss 20f $ wire load
-Cwire_sum bias_sum vss 20f $ wire load
 .ends bias_tree

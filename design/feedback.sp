@@ -109,20 +109,4 @@ xci9 buf_inn in_q cap_cmim w=7.07u l=7.07u
 xci10 buf_inn in_q cap_cmim w=7.07u l=7.07u
 xcin buf_inn in_q cap_cmim w=5.5u l=5.5u  ; Cn, as in the all-pass
 
-* WIRE LOADS
-cw_in_i in_i vss 5f
-cw_in_q in_q vss 5f
-cw_ap_inn ap_inn vss 3f
-cw_ap_out ap_out vss 5f
-cw_buf_inn buf_inn vss 3f
-cw_buf_out buf_out vss 5f
-
-* BOTTOM PLATES
-* Metal5 to substrate, 7 aF/um2 and 27 aF/um over the plate, which is 0.6 um
-* larger than the MIM on each side: 1.37 fF for a 7.07 um unit and 1.0 fF for
-* the 5.5 um Cn part.
-cbp_in_i in_i vss 14.8f
-cbp_ap_out ap_out vss 13.7f
-cbp_in_q in_q vss 14.8f
-cbp_buf_out buf_out vss 13.7f
 .ends feedback

@@ -14,10 +14,4 @@ xmstraight_q in_q sideb buf_in vss sg13_lv_nmos w=100u l=0.13u ng=10 as=20.4p ad
 xmcross_i in_i side buf_in vss sg13_lv_nmos w=100u l=0.13u ng=10 as=20.4p ad=17p ps=124.08u pd=103.4u  ; side high, I to the buffer
 xmcross_q in_q side ap_in vss sg13_lv_nmos w=100u l=0.13u ng=10 as=20.4p ad=17p ps=124.08u pd=103.4u  ; side high, Q to the all-pass
 
-* WIRE LOADS
-cw_in_i in_i vss 5f
-cw_in_q in_q vss 5f
-cw_ap_in ap_in vss 5f
-cw_buf_in buf_in vss 5f
-cw_sideb sideb vss 3f
 .ends side_select

@@ -1,7 +1,9 @@
-.subckt summer ap_out buf_out vcm out bias_sum en vdd vss
+.subckt summer ap_out buf_out vcm out amp bias_sum en vdd vss
 
 * AMPLIFIER
-xamp vcm sum_inn out bias_sum en vdd vss opamp
+* Its output is a port of its own, joined to out by one wire in the top cell, so a
+* loop probe between amp and out sits inside the summer's loop.
+xamp vcm sum_inn amp bias_sum en vdd vss opamp
 
 * INPUT RESISTOR FROM THE ALL-PASS, 10 x 10 kohm
 * the two inputs weight the paths, so they use the feedback pair's units
@@ -47,11 +49,4 @@ xrs10 rs9 out vss rppd w=1u l=38.65u b=0
 * plate's capacitance to substrate sits on the driven output.
 xcl sum_inn out cap_cmim w=14u l=14u
 
-* WIRE LOADS
-* The op-amp's pin loads sit here, because the same op-amp is drawn in the core.
-cw_amp_inp vcm vss 3f
-cw_sum_inn sum_inn vss 6f
-cw_out out vss 15f
-cw_amp_bias bias_sum vss 3f
-cbp_out out vss 3.3f  ; bottom plate of the lead capacitor
 .ends summer

@@ -90,18 +90,18 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - DR16
      - On the whole drawn block a long top-level wire on ap_inn could take the gain match past 1 % while macro_irr_trimmed still reads about 48 dB.
      - medium
-     - Belongs to the whole block, which is not drawn yet: signoff/macro.toml is to hold the trim bench's phase, flatness and gain error within 0.6 % on the whole extraction, with Cn sized from it.
-     - Not built yet, listed in signoff/pending.
+     - signoff/macro.toml holds, as the project's own rows on the whole extracted block, the trim bench's phase, flatness and gain error within 0.6 % at each corner. ap_inn is one straight 14 um riser from the core into the networks, 0.9 fF of top-level wire in the whole extraction. The gain error there is -0.02 % at tt, +0.44 % at ss and -0.42 % at ff, so Cn was left at its size.
+     - ``signoff run signoff/macro.toml`` (macro_gain_error at tt, ss and ff), and the planted layout fault ap_inn_long_route (ap_inn out along the channel on Metal2 and back, about 300 um), which that row catches.
    * - DR17
      - A Tian probe at the summer cell's out port would sit outside its loop once the summer is drawn.
      - medium
-     - Belongs to the whole block: the drawn summer brings its amplifier output out as its own port. Until then the stability bench opens the summer's loop on its schematic copy.
-     - Not built yet, listed in signoff/pending.
+     - The summer cell brings its amplifier output out as its own port (amp), joined to out by one Metal3 wire in the top cell. The stability bench places the summer block itself and opens its loop between amp and out, so the copy of the summer's devices in the bench is gone.
+     - The stability bench on the extracted summer at every corner and at -40, 27 and 85 C (pm_summer in ``signoff run signoff/rakwa.toml``).
    * - DR18
      - design/rakwa.sp carries ideal wire loads, which LVS of a drawn top cell refuses.
      - low
-     - Belongs to the whole block: the top's estimated loads move to a file that only the benches include.
-     - Not built yet, listed in signoff/pending.
+     - design/rakwa.sp holds instances only. The top's estimated wire loads are in design/top_wires.sp, sized from the whole extraction less the leaves' own, and only the benches of signoff/rakwa.toml attach it to the top's nets by their full names.
+     - LVS of the whole block in ``signoff run signoff/macro.toml``, and the tests that the loads sit on nets of the top and that every deck attaches them.
    * - DR19
      - At ss, -40 C and 1.08 V a 10 um side switch has about 1 kohm at 0.43 V.
      - low

@@ -53,9 +53,9 @@ def draw(drawing, labels=True):
     cell = core.cell
 
     # BLOCKS
-    bank_cell, bank_pins = bank.draw(drawing)
-    amp_cell, amp_pins = opamp.draw(drawing)
-    r1_cell, r1_pins = r1.draw(drawing)
+    bank_cell, bank_pins = drawing.block("cap_bank", bank.draw)
+    amp_cell, amp_pins = drawing.block("opamp", opamp.draw)
+    r1_cell, r1_pins = drawing.block("r1", r1.draw)
 
     bank_box = bank_cell.dbbox()
     drawing.place(cell, bank_cell, -bank_box.left, -bank_box.bottom)

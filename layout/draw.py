@@ -28,6 +28,7 @@ class Drawing:
         self.layout.dbu = 0.001
         self.layout.technology_name = TECHNOLOGY
         self.devices = {}
+        self.blocks = {}
 
     def cell(self, name):
         return self.layout.create_cell(name)
@@ -41,6 +42,12 @@ class Drawing:
                 raise RuntimeError(f"the kit has no PCell {kind} in {LIBRARY}")
             self.devices[key] = cell
         return self.devices[key]
+
+    def block(self, name, draw):
+        """A block drawn once in this layout, as (cell, pins), however many cells place it."""
+        if name not in self.blocks:
+            self.blocks[name] = draw(self)
+        return self.blocks[name]
 
     def layer(self, name):
         return self.layout.layer(*LAYERS[name])

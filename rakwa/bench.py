@@ -8,10 +8,20 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # Blocks that a configuration may leave out of its netlist. The drawn core's own
 # configuration lists the core alone, so the bench brings the schematics around it.
-BLOCKS = ["core", "bias_tree", "opamp", "cap_bank", "feedback", "side_select"]
+BLOCKS = ["core", "bias_tree", "opamp", "cap_bank", "feedback", "side_select", "summer"]
 
-# Levels above the blocks, never drawn
-UPPER_LEVELS = ["design/summer.sp", "design/rakwa.sp"]
+# Blocks used only inside others, which a netlist needs only while a parent comes
+# from its schematic
+PARENTS = {"opamp": ["core", "summer"], "cap_bank": ["core"]}
+
+# The top level. The whole block's configuration gives it from its extraction, with
+# the top's wires. Elsewhere it comes from its schematic, and its wires are estimated
+# in a file of their own, since the schematic goes to LVS.
+TOP = "rakwa"
+TOP_SCHEMATIC = "design/rakwa.sp"
+TOP_WIRES = "design/top_wires.sp"
+TOP_WIRE_NETS = ["xdut.ap_in", "xdut.buf_in", "xdut.ap_inn", "xdut.ap_out", "xdut.buf_inn", "xdut.buf_out",
+                 "xdut.bias_ap", "xdut.bias_buf", "xdut.bias_sum", "en", "vcm", "out"]
 
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
@@ -76,10 +86,21 @@ def code_bits(code: int, bits: int = BITS) -> list[int]:
     return [(code >> bit) & 1 for bit in range(bits)]
 
 
+def defined_subcircuits(netlist: Path) -> set[str]:
+    return {name.lower() for name in SUBCKT.findall(Path(netlist).read_text())}
+
+
 def missing_blocks(netlist: Path) -> list[str]:
-    """Blocks that the sign-off netlist does not define, in BLOCKS order."""
-    defined = {name.lower() for name in SUBCKT.findall(Path(netlist).read_text())}
-    return [block for block in BLOCKS if block not in defined]
+    """Blocks that the sign-off netlist does not define, in BLOCKS order.
+
+    A netlist that holds the whole block lacks none, since the top holds them all.
+    """
+    defined = defined_subcircuits(netlist)
+    if TOP in defined:
+        return []
+    missing = [block for block in BLOCKS if block not in defined]
+    return [block for block in missing
+            if block not in PARENTS or any(parent in missing for parent in PARENTS[block])]
 
 
 def includes(corner: Corner, title: str, blocks: list[str]) -> list[str]:
@@ -103,13 +124,17 @@ def main(measure) -> int:
 def circuit(corner: Corner, title: str) -> str:
     """Title, models, netlists, the instance and its loads; sources are added by each bench."""
     lines = includes(corner, title, BLOCKS)
-    lines += [f".include {ROOT / path}" for path in UPPER_LEVELS]
+    top_drawn = TOP in defined_subcircuits(corner.netlist)
+    if not top_drawn:
+        lines += [f".include {ROOT / TOP_SCHEMATIC}", f".include {ROOT / TOP_WIRES}"]
     lines += [
         f".options {spice_options()}",
         "",
         "* DEVICE UNDER TEST",
         "xdut in_i in_q vcm ibias trim0 trim1 trim2 trim3 trim4 en side out vdd 0 rakwa",
     ]
+    if not top_drawn:
+        lines += ["xwires " + " ".join(TOP_WIRE_NETS) + " 0 top_wires"]
     return "\n".join(lines) + "\n" + surroundings()
 
 

@@ -26,6 +26,12 @@ SIGNOFF_RUN = Path("build/signoff/rakwa")
 CORE_CONFIG = Path("signoff/core.toml")
 CORE_REPORT = Path("build/signoff/core/report.json")
 CORE_GDS = Path("build/layout/core.gds")
+BLOCK_CONFIG = Path("signoff/macro.toml")
+BLOCK_REPORT = Path("build/signoff/macro/report.json")
+BLOCK_GDS = Path("build/layout/rakwa.gds")
+BLOCK_LEF = Path("build/layout/rakwa.lef")
+BLOCK_VERILOG = Path("design/rakwa.sv")
+MACRO_ROWS = ["macro_irr_trimmed", "macro_gain_error", "macro_phase_trimmed", "macro_flatness"]
 MODEL_RESULTS = Path("doc/results/model.json")
 LOAD_SWEEP = Path("doc/results/load-sweep.csv")
 LAYOUT_PICTURE = Path("doc/layout.png")
@@ -49,6 +55,8 @@ PICTURE_BYTES = 60_000
 PICTURE_SIZE = (6.0, 4.0)          # inches at 100 dpi
 SAME_DB = 0.1                      # own runs against the sign-off run at the same point
 EXTRACTED_MARK = "* core, extracted by Magic"
+EXTRACTED_CELL = re.compile(r"(?m)^\* (\S+), extracted by Magic")
+LEAVES = {"core", "feedback", "summer", "bias_tree", "side_select"}
 
 MODEL_PARAMETERS = ["unity_gain_mhz", "a0_db", "r1_kohm", "c1_code0_pf", "c1_code31_pf", "c1_step_ff"]
 MODEL_SWEEP = ["corner", "code", "draws", "freq_hz", "mean_db", "sigma_db", "low_3sigma_db"]
@@ -371,7 +379,12 @@ def netlist_of(folder: Path) -> str:
     """How a run simulated the design, from the cells that signoff gave it."""
     text = read_text(Path(folder) / "cells.spice", "run netlist")
     cells = re.findall(r"(?im)^\.subckt\s+(\S+)", text)
-    if EXTRACTED_MARK in text:
+    extracted = set(EXTRACTED_CELL.findall(text))
+    if "rakwa" in extracted:
+        return "extracted whole block"
+    if LEAVES <= extracted:
+        return "extracted leaves"
+    if "core" in extracted:
         return "extracted core"
     if cells == ["opamp"]:
         return "op-amp schematic"
@@ -417,7 +430,7 @@ def check_solver(log: Path) -> None:
         raise DatasheetError(f"{log} ran with {', '.join(sorted(set(solvers)))}, not Sparse")
 
 
-def core_area(gds: Path, core_report: Path) -> dict:
+def drawn_area(gds: Path, report: Path, top: str) -> dict:
     if not gds.exists():
         raise DatasheetError(f"{gds} is missing: run `make layout` first")
     script = ("import sys, klayout.db as db\n"
@@ -434,14 +447,14 @@ def core_area(gds: Path, core_report: Path) -> dict:
         width, height = float(width), float(height)
     except ValueError:
         raise DatasheetError(f"cannot read the size of {gds}: {result.stdout.strip()!r}") from None
-    if int(count) != 1 or name != "core":
-        raise DatasheetError(f"{gds} should have the one top cell core, not {count} starting with {name}")
+    if int(count) != 1 or name != top:
+        raise DatasheetError(f"{gds} should have the one top cell {top}, not {count} starting with {name}")
     area = {"width_um": width, "height_um": height, "area_um2": width * height, "report": None}
-    if core_report.exists():
-        figure = read_json(core_report, "core sign-off report").get("figures", {}).get("core.area_um2")
+    if report.exists():
+        figure = read_json(report, f"{top} sign-off report").get("figures", {}).get(f"{top}.area_um2")
         if figure is not None:
             if abs(figure - area["area_um2"]) > 1e-3 * figure:
-                raise DatasheetError(f"{gds} has {area['area_um2']:.1f} um2 but {core_report} gives "
+                raise DatasheetError(f"{gds} has {area['area_um2']:.1f} um2 but {report} gives "
                                      f"{figure:.1f} um2: run `make test` again")
             area["report"] = figure
     return area
@@ -856,7 +869,7 @@ def load_row(load: dict) -> Row:
     conditions = (f"stability bench over the load, every phase margin at least {limit} deg at this and "
                   f"every smaller load, {', '.join(load['corners'])}, {temp_words} C")
     return Row("Largest load capacitance on out", conditions, "pF", 2, None, None, (load["load_pf"], ""), "",
-               "extracted core, schematic summer", "load sweep")
+               "extracted leaves", "load sweep")
 
 
 def electrical_rows(signoff: SignoffFigures, model: dict, offset: dict, load: dict) -> dict[str, list[Row]]:
@@ -992,7 +1005,7 @@ def transistor_sweep(folder: Path, code: int) -> tuple[np.ndarray, np.ndarray]:
 
 def plot_irr_frequency(freq, irr, code, sweep, path: Path) -> None:
     pyplot, figure, axes = new_axes()
-    axes.plot(freq / 1e6, irr, marker=".", label=f"transistors, extracted core, tt, code {code}")
+    axes.plot(freq / 1e6, irr, marker=".", label=f"transistors, extracted leaves, tt, code {code}")
     axes.plot(sweep["freq_hz"] / 1e6, sweep["mean_db"], label=f"model, mean of {sweep['draws']} draws")
     axes.plot(sweep["freq_hz"] / 1e6, sweep["low_3sigma_db"], linestyle="--", label="model, mean - 3 sigma")
     axes.set_xlabel("frequency (MHz)")
@@ -1123,11 +1136,32 @@ def electrical_fields(inputs: dict, parts) -> dict[str, str]:
 
 
 def area_fields(inputs: dict, parts) -> dict[str, str]:
-    area = inputs["area"]
+    area, core = inputs["area"], inputs["core_area"]
     check = "" if area["report"] is None else fill(part(parts, "area_check"),
-                                                    {"core_config": str(CORE_CONFIG)}, "area_check")
-    return {"core_width": f"{area['width_um']:.1f}", "core_height": f"{area['height_um']:.1f}",
-            "core_area": f"{area['area_um2']:,.0f}", "core_gds": str(CORE_GDS), "area_check": check}
+                                                    {"block_config": str(BLOCK_CONFIG)}, "area_check")
+    return {"block_width": f"{area['width_um']:.1f}", "block_height": f"{area['height_um']:.1f}",
+            "block_area": f"{area['area_um2']:,.0f}", "block_gds": str(BLOCK_GDS), "area_check": check,
+            "core_width": f"{core['width_um']:.1f}", "core_height": f"{core['height_um']:.1f}",
+            "core_area": f"{core['area_um2']:,.0f}", "block_lef": str(BLOCK_LEF),
+            "block_verilog": str(BLOCK_VERILOG), "core_gds": str(CORE_GDS),
+            "block_config": str(BLOCK_CONFIG), "macro_lines": table_lines(inputs["macro"])}
+
+
+def macro_lines(report: Path, rows: dict) -> list[list[str]]:
+    """The whole block's rows, as the last run of its own configuration printed them."""
+    if not report.exists():
+        raise DatasheetError(f"{report} is missing: run `make test` first")
+    items = {item["name"]: item for item in read_json(report, "whole block sign-off report")
+             .get("checks", {}).get("spec", {}).get("items", [])}
+    lines = []
+    for name in MACRO_ROWS:
+        if name not in items:
+            raise DatasheetError(f"{report} has no spec row {name}")
+        about = rows.get(name, {}).get("about")
+        if about is None:
+            raise DatasheetError(f"the whole block's configuration has no row {name}")
+        lines.append([name, about, items[name]["status"], items[name]["text"]])
+    return lines
 
 
 def noise_fields(inputs: dict, parts) -> dict[str, str]:
@@ -1283,7 +1317,10 @@ def build(config: Path, samples: int, jobs: int, signoff_command: str, model_pat
     if sorted(pins) != sorted(PINS):
         raise DatasheetError(f"{DESIGN_TOP} has the pins {' '.join(pins)}, the datasheet describes "
                              f"{' '.join(PINS)}")
-    area = core_area(CORE_GDS, CORE_REPORT)
+    area = drawn_area(BLOCK_GDS, BLOCK_REPORT, "rakwa")
+    core = drawn_area(CORE_GDS, CORE_REPORT, "core")
+    macro_spec, _ = read_spec([BLOCK_CONFIG, Path("signoff/macro.limits.toml")])
+    macro = macro_lines(BLOCK_REPORT, macro_spec)
     if not LOAD_SWEEP.exists():
         raise DatasheetError(f"{LOAD_SWEEP} is missing: run `make load-sweep` first")
     load = read_load_sweep(LOAD_SWEEP, margin_limits(signoff.rows))
@@ -1309,7 +1346,8 @@ def build(config: Path, samples: int, jobs: int, signoff_command: str, model_pat
     changed = changed_inputs(signoff.report)
     for name in changed:
         print(f"datasheet: note: {name} has changed since the sign-off run read it", file=sys.stderr)
-    inputs = {"signoff": signoff, "model": model, "pins": pins, "area": area, "runs": runs, "noise": noise,
+    inputs = {"signoff": signoff, "model": model, "pins": pins, "area": area, "core_area": core,
+              "macro": macro, "runs": runs, "noise": noise,
               "offset": offset, "temperature": temperature, "rows": rows, "plots": plots, "load": load,
               "diagram": block_diagram(README), "changed": changed,
               "signoff_command": signoff_command, "sweep": band_ends}

@@ -94,9 +94,8 @@ def fit_deck(corner: bench.Corner) -> str:
 
 def networks_deck(corner: bench.Corner) -> str:
     """The feedback networks and the summer at DC, 0.1 V across each resistor."""
-    lines = bench.includes(corner, "Rakwa model fit, resistor networks at DC", ["opamp", "feedback"])
+    lines = bench.includes(corner, "Rakwa model fit, resistor networks at DC", ["opamp", "feedback", "summer"])
     lines += [
-        f".include {bench.ROOT / 'design' / 'summer.sp'}",
         f".options {bench.spice_options()}",
         "vdd vdd 0 dc {vdd}",
         "",
@@ -110,7 +109,7 @@ def networks_deck(corner: bench.Corner) -> str:
         "vbuf_out fb_buf_out 0 dc 0.25",
         "",
         "* SUMMER, its amplifier holding sum_inn",
-        "xsum sum_ap sum_buf sum_vcm sum_out sum_bias vdd vdd 0 summer",
+        "xsum sum_ap sum_buf sum_vcm sum_out sum_out sum_bias vdd vdd 0 summer",
         f"vsum_ap sum_ap 0 dc {bench.VCM + 0.05:g}",
         f"vsum_buf sum_buf 0 dc {bench.VCM + 0.05:g}",
         f"vsum_vcm sum_vcm 0 dc {bench.VCM:g}",

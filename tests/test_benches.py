@@ -203,11 +203,50 @@ def test_circuit_brings_only_the_blocks_that_the_netlist_lacks(tmp_path):
     # The drawn core's configuration lists the core alone
     corner = bench.Corner("tt", 1.2, 27.0, tmp_path / "h", netlist_of(tmp_path, "CORE"), tmp_path, "1")
     names = included(bench.circuit(corner, "test"))
-    assert names == ["h", "n", "bias_tree.sp", "opamp.sp", "cap_bank.sp", "feedback.sp", "side_select.sp",
-                     "summer.sp", "rakwa.sp"]
+    assert names == ["h", "n", "bias_tree.sp", "opamp.sp", "feedback.sp", "side_select.sp",
+                     "summer.sp", "rakwa.sp", "top_wires.sp"]
 
     corner = bench.Corner("tt", 1.2, 27.0, tmp_path / "h", netlist_of(tmp_path, *bench.BLOCKS), tmp_path, "1")
-    assert included(bench.circuit(corner, "test")) == ["h", "n", "summer.sp", "rakwa.sp"]
+    text = bench.circuit(corner, "test")
+    assert included(text) == ["h", "n", "rakwa.sp", "top_wires.sp"]
+    assert "top_wires\n" in text
+
+
+def test_circuit_of_the_whole_block_brings_no_schematic_and_no_estimated_wires(tmp_path):
+    corner = bench.Corner("tt", 1.2, 27.0, tmp_path / "h", netlist_of(tmp_path, "RAKWA"), tmp_path, "1")
+    text = bench.circuit(corner, "test")
+    assert included(text) == ["h", "n"]
+    assert "top_wires" not in text
+
+
+def subcircuit_ports(path, name):
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", name]:
+            return fields[2:]
+    raise AssertionError(f"{path} has no subcircuit {name}")
+
+
+def top_nets():
+    nets = set(subcircuit_ports(ROOT / "design" / "rakwa.sp", "rakwa"))
+    for line in (ROOT / "design" / "rakwa.sp").read_text().splitlines():
+        if line.startswith("x"):
+            nets.update(line.split()[1:-1])
+    return nets
+
+
+def test_top_wires_sit_on_nets_of_the_top_level():
+    ports = subcircuit_ports(ROOT / "design" / "top_wires.sp", "top_wires")
+    assert len(ports) == len(bench.TOP_WIRE_NETS) + 1 and ports[-1] == "vss"
+    for port, net in zip(ports, bench.TOP_WIRE_NETS):
+        assert net.removeprefix("xdut.") == port
+        assert port in top_nets()
+
+
+def test_decks_attach_the_top_wires_as_the_command_benches_do():
+    line = "xwires " + " ".join(bench.TOP_WIRE_NETS) + " 0 top_wires"
+    for deck in ("off", "wake", "noise", "offset"):
+        assert line in (ROOT / "benches" / f"{deck}.sp").read_text().splitlines()
 
 
 def test_circuit_fails_without_its_netlist(tmp_path):
@@ -303,22 +342,6 @@ def test_output_phasor_refuses_a_drifting_tone():
 
 # STABILITY DECK
 
-def device_lines(text):
-    lines = []
-    for line in text.splitlines():
-        line = line.split(";")[0].strip()
-        if re.match(r"^(x(r[pqs]\d+|cl)|cw_(amp_\w+|sum_inn|out)|cbp_out) ", line):
-            lines.append(re.sub(r"\b(vss|0)\b", "ground", line))
-    return sorted(lines)
-
-
-def test_stability_summer_matches_the_summer_block():
-    block = (ROOT / "design" / "summer.sp").read_text()
-    deck = (ROOT / "benches" / "stability.sp").read_text()
-    assert len(device_lines(block)) == 36
-    assert device_lines(deck) == device_lines(block)
-
-
 # MISMATCH RECORD
 
 def make_sample(runs, number, text):
@@ -404,3 +427,10 @@ def test_stepped_run_fails_on_other_errors_or_a_second_fallback(tmp_path, monkey
 def test_stepped_run_needs_source_stepping_set_once(tmp_path):
     with pytest.raises(ValueError):
         trim.run_stepped(tmp_path / "d.sp", tmp_path, "* deck\nop\n")
+
+
+def test_blocks_inside_drawn_parents_come_from_no_schematic(tmp_path):
+    drawn = netlist_of(tmp_path, "core", "bias_tree", "feedback", "side_select", "summer")
+    assert bench.missing_blocks(drawn) == []
+    core_only = netlist_of(tmp_path, "core")
+    assert bench.missing_blocks(core_only) == ["bias_tree", "opamp", "feedback", "side_select", "summer"]

@@ -155,6 +155,13 @@ def test_missing_run_log_fails(tmp_path):
 def test_netlist_words_follow_the_cells(tmp_path):
     (tmp_path / "cells.spice").write_text(f"{datasheet.EXTRACTED_MARK}\n.subckt core a b\n.ends\n")
     assert datasheet.netlist_of(tmp_path) == "extracted core"
+    leaves = "".join(f"* {leaf}, extracted by Magic\n.subckt {leaf} a b\n.ends\n" for leaf in sorted(datasheet.LEAVES))
+    (tmp_path / "cells.spice").write_text(leaves)
+    assert datasheet.netlist_of(tmp_path) == "extracted leaves"
+    (tmp_path / "cells.spice").write_text(leaves.replace("* summer, extracted by Magic\n", ""))
+    assert datasheet.netlist_of(tmp_path) == "extracted core"
+    (tmp_path / "cells.spice").write_text("* rakwa, extracted by Magic\n.subckt rakwa a b\n.ends\n")
+    assert datasheet.netlist_of(tmp_path) == "extracted whole block"
     (tmp_path / "cells.spice").write_text("* opamp\n.subckt opamp inp inn out bias vdd vss\n.ends\n")
     assert datasheet.netlist_of(tmp_path) == "op-amp schematic"
 
@@ -620,7 +627,7 @@ def test_load_row_gives_the_largest_load(tmp_path):
     assert row.maximum == (3.0, "")
     assert datasheet.cell(row.maximum, row.digits) == "3.00"
     assert row.conditions.endswith("tt, ss, ff, -40, 27 and 85 C")
-    assert row.netlist == "extracted core, schematic summer"
+    assert row.netlist == "extracted leaves"
 
 
 def test_document_of_the_signoff_case(tmp_path):
@@ -633,7 +640,10 @@ def test_document_of_the_signoff_case(tmp_path):
     offset = {"values": [1.0, 2.0], "mean": 1.5, "sigma": 0.7, "netlist": "extracted core"}
     model = {**datasheet.read_model(MODEL_CASE), "path": MODEL_CASE}
     inputs = {"signoff": signoff, "model": model, "pins": datasheet.top_pins(ROOT / datasheet.DESIGN_TOP),
-              "area": {"width_um": 150.0, "height_um": 160.0, "area_um2": 24e3, "report": None}, "runs": runs,
+              "area": {"width_um": 219.5, "height_um": 257.9, "area_um2": 56.6e3, "report": None},
+              "core_area": {"width_um": 150.0, "height_um": 160.0, "area_um2": 24e3, "report": None},
+              "macro": [["macro_gain_error", "Path gain mismatch", "pass", "0.43 % (at most 0.6) at ss"]],
+              "runs": runs,
               "noise": noise, "offset": offset,
               "temperature": {corner: {float(temp): 45.0 for temp in datasheet.TEMPERATURES}
                               for corner in datasheet.CORNERS},
@@ -648,3 +658,28 @@ def test_document_of_the_signoff_case(tmp_path):
     assert "| load sweep | `make load-sweep` | `doc/results/load-sweep.csv` |" in document
     assert "Its checks that did not pass are faults (open).\nThese files have changed" in document
     assert "core sign-off" not in document
+    assert "| macro_gain_error | Path gain mismatch | pass | 0.43 % (at most 0.6) at ss |" in document
+    assert "The whole block is 219.5 by 257.9 um (56,600 um2)" in document
+
+
+def macro_report(path, names):
+    items = [{"name": name, "status": "pass", "text": f"{index} dB"} for index, name in enumerate(names)]
+    path.write_text(json.dumps({"checks": {"spec": {"items": items}}}))
+    return path
+
+
+def test_macro_lines_take_every_whole_block_row_in_order(tmp_path):
+    report = macro_report(tmp_path / "report.json", reversed(datasheet.MACRO_ROWS))
+    rows = {name: {"about": f"about {name}"} for name in datasheet.MACRO_ROWS}
+    lines = datasheet.macro_lines(report, rows)
+    assert [line[0] for line in lines] == datasheet.MACRO_ROWS
+    assert lines[0][1] == "about macro_irr_trimmed" and lines[0][3] == "3 dB"
+
+
+def test_macro_lines_fail_on_a_missing_row_or_report(tmp_path):
+    rows = {name: {"about": name} for name in datasheet.MACRO_ROWS}
+    report = macro_report(tmp_path / "report.json", datasheet.MACRO_ROWS[1:])
+    with pytest.raises(DatasheetError, match="no spec row macro_irr_trimmed"):
+        datasheet.macro_lines(report, rows)
+    with pytest.raises(DatasheetError, match="is missing"):
+        datasheet.macro_lines(tmp_path / "absent.json", rows)

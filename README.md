@@ -13,7 +13,15 @@ ibias ─────▶ bias tree ──▶ one 5 uA current to each op-amp    
 
 Every block is a hand-written SPICE subcircuit under `design/`. The 100 kohm networks carry MIM capacitors (Ca across the input resistor, Cb across the feedback resistor, Ca = Cb + Cn) so that both paths share one transfer factor and every op-amp keeps its phase margin. Their top plates face the op-amp inputs. The buffer's input resistor counts the 1 kohm source and the side switch's typical on-resistance. R1 and every 100 kohm resistor are rppd, chosen for drift (`doc/notes/r1-drift.md`). Each unit of the C1 bank has its own switch, a series pair of NMOS with a PMOS that holds the middle node at vdd while the bit is off, so off bits do not leak onto C1 (`doc/notes/bank-switch-leakage.md`).
 
-The core (both op-amps, R1 and the C1 bank with its switches) is drawn by `layout/core.py` from the kit's PCells, 150.6 by 160.9 um (24,222 um2). It passes the kit's DRC (density and antenna rules are not run) and LVS in `signoff run signoff/core.toml`, and every row runs on its extraction. The feedback networks, the summer, the bias tree and the side select stay schematics with estimated wire loads. `doc/layout.md` gives the floorplan and the matching.
+Rakwa is drawn whole as one hard block, 219.5 by 257.85 um (56,598 um2). Every leaf is its own cell drawn by its own script under `layout/` from the kit's PCells: the core (both op-amps, R1 and the C1 bank with its switches), the feedback networks, the summer, the bias tree and the side select. The top cell `rakwa` places them and wires their ports, and `make layout` writes its GDS and LEF abstract. The whole block passes the kit's DRC (density and antenna rules are not run), LVS and the LEF check in `signoff run signoff/macro.toml`, which also runs the trim bench on the block extracted as one cell. Every row of the specification runs on the leaves' own extractions in `signoff/rakwa.toml`, with the top level's wires estimated from the whole extraction (`design/top_wires.sp`). The core keeps its own configuration, `signoff/core.toml`. `doc/layout.md` gives the floorplan, the pins and the matching.
+
+| View | File | Made by |
+|---|---|---|
+| GDS | `build/layout/rakwa.gds` (each leaf also in `build/layout/`) | `make layout` |
+| LEF abstract | `build/layout/rakwa.lef` | `make layout` |
+| SPICE netlist | `design/rakwa.sp` and the leaves under `design/` | by hand |
+| port-only module for the receiver's netlist | `design/rakwa.sv` | by hand |
+| Verilog-A model | `model/rakwa.va` | by hand, fitted by `make model` |
 
 ## Modes
 

@@ -1,36 +1,60 @@
-# Layout of the core
+# Layout
 
-The drawn core is the all-pass op-amp, the buffer op-amp, R1 and the C1 bank with its switches. `layout/core.py` places the kit's PCells (SG13_dev) by coordinates, one at a time, and draws every wire as a straight segment. Each block has its own script (`layout/opamp.py`, `layout/bank.py`, `layout/r1.py`), which the core script calls, and `layout/draw.py` holds the few drawing helpers that they share. `make layout` writes `build/layout/core.gds`, which is never committed, and `make pex` extracts it with capacitance only.
+Rakwa is drawn whole as one hard block. Every leaf is its own cell, drawn by its own script under `layout/` from the kit's PCells (SG13_dev), one at a time, with every wire a straight segment. The top cell `rakwa` (`layout/rakwa.py`) places the leaves and wires their ports without a general router, and `layout/lef.py` writes the LEF abstract from the drawn block. `make layout` writes `build/layout/rakwa.gds`, `build/layout/rakwa.lef` and a GDS of each leaf with its own port labels, and none of them is committed. `make pex` extracts the core and the whole block with capacitance only.
 
-![Core layout](layout.png)
+![Whole block layout](layout.png)
 
-The picture is made by `make layout-png` from `build/layout/core.gds`.
+The pictures are made by `make layout-png`, `doc/layout.png` from `build/layout/rakwa.gds` and `doc/layout-core.png` from `build/layout/core.gds`.
 
 ## Floorplan
 
-The core is 150.6 by 160.9 um (24,222 um2).
+The block is 219.5 by 257.85 um (56,598 um2, the rakwa.area_um2 figure of `signoff run signoff/macro.toml`). Places are the lower left corner of each leaf's bounding box, with the block's lower left at the origin.
 
-| Block | Place (um, lower left) | Size (um) |
+| Leaf | Script | Place (um) | Size (um) |
+|---|---|---|---|
+| core | `layout/core.py` | 35.15, 7.20 | 150.58 by 160.86 |
+| summer | `layout/summer.py` | 146.30, 7.20 | 66.00 by 91.55 |
+| feedback networks | `layout/feedback.py` | 39.16, 182.35 | 158.07 by 67.84 |
+| side select | `layout/side_select.py` | 16.70, 184.35 | 18.30 by 26.39 |
+| bias tree | `layout/bias_tree.py` | 7.18, 213.85 | 27.82 by 22.00 |
+
+The core sits at the bottom with its bank's trim pads on the south edge. The summer fills the empty lower right corner of the core's bounding box, below R1's in_i wire and beside R1, and reaches past the core's east edge to the output pin. The feedback networks lie above the core, placed so that their ap_inn pad is straight above the core's ap_inn port, and their other pads are within 3.2 um of the core's ports below them. A channel of nine Metal3 tracks runs between the core and the networks, with Metal4 risers from the ports. The side select is placed next to the networks' inputs on the west, and the bias tree above it.
+
+ap_inn is one Metal4 riser of 14 um from the core into the networks, since each fF on it costs about 0.031% of the all-pass gain. The whole extraction puts 0.9 fF of top-level wire on ap_inn and 1.2 fF on buf_inn. ap_in, which the 1 kohm source drives, goes to the networks from the side select and round the east side of the core to R1's end, 21 fF in all. The summer's amplifier output is its own port, joined to out by one Metal3 wire in the top cell.
+
+vss and vdd run as two TopMetal1 rings (2 um wide, vss outside) with a pin on every side. The core's Metal3 rails run out to the rings on both sides, and every other leaf's supply pads reach the nearest ring. Signal pins pass under the rings on Metal3 or Metal4. Nothing is routed over a MIM on Metal5 or TopMetal1.
+
+## Pins
+
+| Pin | Edge | Layer |
 |---|---|---|
-| all-pass op-amp | 4.0, 110.7 | 63.6 by 41.3 |
-| buffer op-amp | 76.6, 110.7 | 63.6 by 41.3 |
-| C1 bank with switches | 0, 0 | 75.7 by 102.7 |
-| R1 | 81.7, 58.8 (turned 180 degrees) | 20.0 by 41.9 |
+| in_i, in_q | west | Metal3 |
+| out | east | Metal3 |
+| trim0 to trim4 | south | Metal3 |
+| en, side | south | Metal4 |
+| ibias | north | Metal3 |
+| vcm | north | Metal4 |
+| vdd, vss | every side | TopMetal1 |
 
-The two op-amps are the same cell, placed side by side in the same orientation, because the I/Q phase depends on their lag being equal. The vdd rail runs above them and the vss rail below them on Metal3. Channels of Metal4 tracks on either side of each op-amp carry its pins to the ports on the top edge. ap_inp joins the end of R1, the bank's top plates and the all-pass op-amp's + input on one short Metal3 run above the bank. in_i leaves on the east edge, and the trim pins are the bank's own pads on its south edge.
-
-Each op-amp's power-down switch (xmpd, a 1/0.5 um PMOS) is placed in its supply area under the bias diode, in a tongue of the supply n-well. Its drain runs up into the diode's gate bar, its source reaches the diode's own source strip in Metal2, and its gate is the op-amp's en pin on the west edge, next to bias. The outermost track on the west of each op-amp takes en up past the vdd rail, where one Metal3 run joins the two, and the all-pass op-amp's track goes on to the single en port on the top edge.
+The LEF abstract gives each pin on its own net's metal and covers every other piece of metal, grown by 0.5 um so that neighbouring wires merge, with obstructions on each metal layer.
 
 ## Matching
 
 - Op-amp input pair: each device is 16 fingers of 8/1 um in two rows, common centroid (ABBAABBA over BAABBAAB), with a dummy at each row end tied to the tail.
 - Op-amp mirror: the bottom devices (5/2 um, drawn as 4 fingers of 1.25 um) and the top devices (20/1 um, 4 fingers of 5 um) are each ABBA with dummies at the ends. The supply row (bias diode, tail and second-stage load, 5/2 um fingers) interleaves the tail about the diode, with a dummy at each end.
+- The two core op-amps are the same cell, placed side by side in the same orientation. The summer uses that cell too.
 - R1: eight 10 kohm rppd units (1 by 38.65 um) in one row at a 1.84 um pitch, joined as a serpentine, with a dummy unit at each end whose two ends are tied to vss.
-- C1 bank: all 77 MIM units (45 fixed, the odd unit, 31 switched) sit in one 9 by 9 array at 7.0 by 9.7 um, with a ring of 40 dummy units (both plates on vss). Bit 0 is the centre unit and every bit is point-symmetric about it. Three spare slots at row ends hold dummies, and one slot carries the top plates down to Metal3.
-- Bank switches: each switched unit has its own switch (the series pair and its pull-up) under the lower left corner of its own plate, so each bottom-plate node is the plate and one via stack (1.9 fF extracted). Only the trim lines, vdd and vss run through the array, in a channel under each row, and none passes under another unit's plate.
+- C1 bank: all 77 MIM units (45 fixed, the odd unit, 31 switched) sit in one 9 by 9 array with a ring of 40 dummy units. Bit 0 is the centre unit and every bit is point-symmetric about it. Each switched unit has its own switch under its plate, so each bottom-plate node is the plate and one via stack (1.9 fF extracted).
+- Feedback resistors: Ra, Rb, Rin and Rf are one row of 40 units in the order ABCD DCBA repeated five times, so each resistor's centroid is the row's, with a dummy at each end. The short segment of Rin sits beside Rin's first unit at buf_inn.
+- Feedback capacitors: one 7 by 6 array of MIM units inside one ring of dummies at an 8.51 um pitch. The all-pass path takes the three south rows and the buffer the three north rows, mirrored about the middle. Each path's Ca and Cb units form a checkerboard about its own centre, with the Cn part in the centre slot.
+- Summer resistors: the two inputs and the feedback resistor are one row of 30 units in the order ABC CBA repeated five times, with a dummy at each end.
+- Bias tree: the diode and the three mirror outputs (4/12 um) are one row in the same orientation, with a tied-off dummy at each end.
+- Side select: the four 100/0.13 um routes are two rows of two, mirrored about shared gate bars, so both routes that feed each op-amp input are drawn alike.
 
-Every dummy has all of its terminals on one net, so LVS drops it and the schematic needs no line for it.
+Every dummy has all of its terminals on one net, so LVS drops it and the schematics need no line for it.
 
 ## Checks
 
-`signoff run signoff/core.toml` runs the kit's KLayout DRC (density and antenna rules are not run), LVS with Magic and Netgen against `design/core.sp` with the op-amp and bank schematics, and the trim bench on the extracted core at tt, ss and ff for the row core_phase_trimmed. The planted layout fault `tests/faults/r1_end_open.patch` stops the ap_inp wire at the bank's top pad, leaving R1's far end open, and LVS must fail on it.
+`signoff run signoff/macro.toml` runs the kit's KLayout DRC (density and antenna rules are not run), LVS with Magic and Netgen against `design/rakwa.sp` and the leaves' schematics, the LEF check and the trim bench on the extracted whole block at tt, ss and ff. `signoff run signoff/core.toml` does the same for the core alone. `signoff/rakwa.toml` simulates every leaf from its own extraction, which needs each leaf to match its schematic.
+
+The planted layout faults are `tests/faults/ap_inn_long_route.patch`, which routes ap_inn out along the channel on Metal2 and back (about 300 um), and must fail the whole block's gain error row, and `tests/faults/r1_end_open.patch`, which leaves R1's far end open, and must fail the core's LVS.

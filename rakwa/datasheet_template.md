@@ -35,7 +35,7 @@ $corner_lines
 
 ## Electrical characteristics
 
-Minimum and maximum are taken over the corners (and temperatures where the conditions name them), with the place of each in parentheses, and typical is tt at 27 C. For mismatch rows, typical is the mean and the bounds are the mean and 3 sigma. In the netlist column, "extracted core" means the core (both op-amps, R1 and the C1 bank) from its extracted layout with the other blocks from their schematics, "op-amp schematic" the op-amp alone, and "schematic" the bench's blocks from their schematics. The sign-off column gives the row's status in the last sign-off run, and the run column names the run (see Runs).
+Minimum and maximum are taken over the corners (and temperatures where the conditions name them), with the place of each in parentheses, and typical is tt at 27 C. For mismatch rows, typical is the mean and the bounds are the mean and 3 sigma. In the netlist column, "extracted leaves" means every drawn leaf (core, feedback networks, summer, bias tree, side select) from its own extracted layout, with the top level from its schematic and the top's wires estimated from the whole extraction, "extracted core" the core alone from its extracted layout with the other blocks from their schematics, "op-amp schematic" the op-amp alone, and "schematic" the bench's blocks from their schematics. The whole block extracted as one cell has its own rows under Area. The sign-off column gives the row's status in the last sign-off run, and the run column names the run (see Runs).
 
 ### Phase and image rejection (1 MHz)
 
@@ -75,7 +75,25 @@ $trim_rows
 
 ### Area
 
-The drawn core is $core_width by $core_height um ($core_area um2), read from `$core_gds` with KLayout's Python module$area_check. The feedback networks, the summer, the bias tree and the side select are not drawn, so the area of the whole IP is not given here.
+The whole block is $block_width by $block_height um ($block_area um2), read from `$block_gds` with KLayout's Python module$area_check. The core inside it is $core_width by $core_height um ($core_area um2), read from `$core_gds`.
+
+### Whole block
+
+These rows run the trim bench at 27 C on the whole block extracted as one cell (`signoff run $block_config`), at tt, ss and ff. The rows above take the leaves from their own extractions and the top level from its schematic with estimated wires.
+
+| Row | Condition | Sign-off | Figure |
+|---|---|---|---|
+$macro_lines
+
+### Views
+
+| View | File | Made by |
+|---|---|---|
+| GDS of the whole block | `$block_gds` | `make layout` |
+| LEF abstract | `$block_lef` | `make layout` |
+| SPICE netlist | `design/rakwa.sp` with the leaves under `design/` | by hand |
+| port-only module | `$block_verilog` | by hand |
+| Verilog-A model | `model/rakwa.va` | by hand, fitted by `make model` |
 
 ## Output noise
 
@@ -135,7 +153,7 @@ $model_lines
 
 ## Layout
 
-![Core layout](layout.png)
+![Whole block layout](layout.png)
 
 The picture is `$layout_picture`, drawn by `make layout-png`.
 
@@ -147,12 +165,12 @@ The picture is `$layout_picture`, drawn by `make layout-png`.
 $run_lines
 | model | $model_by | `$model_path` |
 | load sweep | `make load-sweep` | `$load_sweep_path` |
-| layout | `make layout` | `$core_gds` |
+| layout | `make layout` | `$block_gds` |
 
 The sign-off run's verdict was $verdict.$run_notes
 
 <!-- part: area_check -->
-, and equal to the core.area_um2 figure of `signoff run $core_config`
+, and equal to the rakwa.area_um2 figure of `signoff run $block_config`
 
 <!-- part: core_run -->
 | core sign-off | `signoff run $core_config` | `$core_report` |

@@ -3,9 +3,8 @@
 The schematic blocks carried estimated wire loads as ideal capacitors, the op-amp and the C1 bank on their own pins. LVS refuses ideal elements, and once the core is drawn its extraction gives the real wiring, so those loads must not stay in the core.
 
 - Fix: the op-amp and the bank have no loads of their own. While the core was a schematic, their pin loads sat at their instances in `design/core.sp`. They came out when the core was drawn, and `design/core.sp` now holds devices only.
-- The summer's op-amp is not drawn, so its pin loads (3 fF on each input and the bias, 5 fF on the output) sit at the summer's level in `design/summer.sp`. The stability bench carries the same lines, and a test compares them with the summer block.
 - The open-loop op-amp bench puts the same pin loads on the op-amp that it tests.
-- The feedback networks, the summer and the bias tree keep their marked estimates, because they stay schematics.
+- Once the whole block was drawn, the networks, the summer, the bias tree and the side select lost their marked loads the same way. The top level's wires are estimated in `design/top_wires.sp` from the whole extraction, and only the benches of the leaves include it.
 
 The extracted core (`make pex`, Magic, capacitance only) puts these totals on the nets that the schematic had estimated. The op-amp input nets are largely bootstrapped, because the tail and the other input follow them.
 
