@@ -80,15 +80,17 @@ test: pytest signoff
 pytest: python-packages
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, each into its own log, because the whole
-# configuration's long benches leave cores idle that the other two can use.
+# The configurations run side by side, each into its own log, and each may start twice
+# as many runs as there are cores. signoff shares its cores among the planted faults,
+# and most faults end within a minute, which left the long one with two cores of eight.
+SIGNOFF_JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
 signoff: python-packages layout model-osdi
 	mkdir -p build/logs
 	status=0; pids=""; configs=""; \
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		name=$$(basename $$config .toml); configs="$$configs $$name"; \
-		$(SIGNOFF) run $$config > build/logs/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
+		$(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config > build/logs/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for name in $$configs; do echo "== signoff run signoff/$$name.toml"; cat build/logs/signoff-$$name.log; done; \

@@ -75,8 +75,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - DR13
      - LVS refuses the ideal wire-load capacitors that the op-amp, the bank and the core carried.
      - medium
-     - The op-amp and the bank carry no loads, the core's came out when it was drawn, and the summer's op-amp keeps its pin loads at the summer's level.
-     - LVS of the core in `signoff run signoff/core.toml`, and the test that compares the stability bench's summer with the summer block.
+     - The op-amp and the bank carry no loads, and every block's came out when it was drawn. The top level's wires are estimated in design/top_wires.sp, which LVS never reads.
+     - LVS of the core in `signoff run signoff/core.toml` and of the whole block in `signoff run signoff/macro.toml`.
    * - DR14
      - Every bench fed ibias from an ideal 5 uA source on the IP's vdd. With en low and the tree's input switch open, the pin rose to 5.5 V (junction breakdown) or 1.57 V, and the off current read about 5 uA.
      - high
@@ -91,17 +91,17 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - On the whole drawn block a long top-level wire on ap_inn could take the gain match past 1 % while macro_irr_trimmed still reads about 48 dB.
      - medium
      - signoff/macro.toml holds, as the project's own rows on the whole extracted block, the trim bench's phase, flatness and gain error within 0.6 % at each corner. ap_inn is one straight 14 um riser from the core into the networks, 0.9 fF of top-level wire in the whole extraction. The gain error there is -0.02 % at tt, +0.44 % at ss and -0.42 % at ff, so Cn was left at its size.
-     - ``signoff run signoff/macro.toml`` (macro_gain_error at tt, ss and ff), and the planted layout fault ap_inn_long_route (ap_inn out along the channel on Metal2 and back, about 300 um), which that row catches.
+     - `signoff run signoff/macro.toml` (macro_gain_error at tt, ss and ff), and the planted layout fault ap_inn_long_route (ap_inn out along the channel on Metal2 and back, about 300 um), which that row catches.
    * - DR17
      - A Tian probe at the summer cell's out port would sit outside its loop once the summer is drawn.
      - medium
      - The summer cell brings its amplifier output out as its own port (amp), joined to out by one Metal3 wire in the top cell. The stability bench places the summer block itself and opens its loop between amp and out, so the copy of the summer's devices in the bench is gone.
-     - The stability bench on the extracted summer at every corner and at -40, 27 and 85 C (pm_summer in ``signoff run signoff/rakwa.toml``).
+     - The stability bench on the extracted summer at every corner and at -40, 27 and 85 C (pm_summer in `signoff run signoff/rakwa.toml`).
    * - DR18
      - design/rakwa.sp carries ideal wire loads, which LVS of a drawn top cell refuses.
      - low
      - design/rakwa.sp holds instances only. The top's estimated wire loads are in design/top_wires.sp, sized from the whole extraction less the leaves' own, and only the benches of signoff/rakwa.toml attach it to the top's nets by their full names.
-     - LVS of the whole block in ``signoff run signoff/macro.toml``, and the tests that the loads sit on nets of the top and that every deck attaches them.
+     - LVS of the whole block in `signoff run signoff/macro.toml`, and the tests that the loads sit on nets of the top and that every deck attaches them.
    * - DR19
      - At ss, -40 C and 1.08 V a 10 um side switch has about 1 kohm at 0.43 V.
      - low

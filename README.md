@@ -39,70 +39,84 @@ With side high, four NMOS switches (100 um each) cross the routes, so in_i drive
 
 The datasheet, [`doc/datasheet.md`](doc/datasheet.md), collects these figures as minimum, typical and maximum with their sources, together with noise, offset over mismatch, the trim range, the largest load and the main curves.
 
-The figures below come from `signoff run signoff/rakwa.toml` as CI runs it (rows over samples) and from `make corners` (the same benches at each corner with no mismatch, `doc/results/corners.txt`), with the kit's corner models: tt (1.2 V, 27 C), ss (1.08 V, -40 C, res and cap wcs) and ff (1.32 V, 85 C, res and cap bcs). Rows that name a temperature are run at it on every corner. Where a row spans corners, the worst figure is given with its place. In the netlist column, "extracted core" means the core from its extracted layout (Magic, capacitance only) with the other blocks, the side select among them, from their schematics, and "op-amp schematic" means the op-amp alone from its schematic.
+The figures below come from `signoff run signoff/rakwa.toml` (rows over samples, run on this change's sources before the closing CI run) and from `make corners` (the same benches at each corner with no mismatch, `doc/results/corners.txt`), with the kit's corner models: tt (1.2 V, 27 C), ss (1.08 V, -40 C, res and cap wcs) and ff (1.32 V, 85 C, res and cap bcs). Rows that name a temperature are run at it on every corner. Where a row spans corners, the worst figure is given with its place. In the netlist column, "extracted leaves" means every drawn leaf (core, feedback networks, summer, bias tree, side select) from its own extracted layout (Magic, capacitance only), with the top level from its schematic and its wires from `design/top_wires.sp`, "extracted whole block" the block extracted as one cell, and "op-amp schematic" the op-amp alone from its schematic.
 
 | Row | Limit | Figure | Where | Netlist |
 |---|---|---|---|---|
-| I/Q phase after trim, 27 C | 88.5 to 91.5 deg | 89.68 to 90.27 deg | 89.68 at tt, 90.27 at ff | extracted core |
-| I/Q phase after trim, 27 C, core configuration | 88.5 to 91.5 deg | 89.68 to 90.27 deg | `signoff run signoff/core.toml` | extracted core |
-| Path gain mismatch, mean and 3 sigma | -1 to 1 % | -0.52 to +0.38 % | tt, 30 mismatch samples | extracted core |
-| Image rejection after trim, 27 C | at least 35 dB | 50.3 dB | ff | extracted core |
-| Image rejection, -40 to 85 C, code from 27 C | at least 30 dB | 41.7 dB | tt at 85 C | extracted core |
-| Path ratio flatness, 0.5 to 2 MHz | at most 0.15 dB | 0.096 dB | ss at 85 C | extracted core |
-| All-pass op-amp phase margin in place | at least 60 deg | 76.6 deg | ff at 85 C | extracted core |
-| Buffer op-amp phase margin in place | at least 60 deg | 75.1 deg | ff at 85 C | extracted core |
-| Summer op-amp phase margin in place | at least 60 deg | 65.7 deg | ff at 85 C | extracted core |
+| I/Q phase after trim, 27 C | 88.5 to 91.5 deg | 90.24 to 90.72 deg | 90.72 at ss, 90.24 at ff | extracted leaves |
+| I/Q phase after trim, 27 C, core configuration | 88.5 to 91.5 deg | 89.62 to 90.22 deg | `signoff run signoff/core.toml` | extracted core, other blocks from their schematics without wire loads |
+| Path gain mismatch, mean and 3 sigma | -1 to 1 % | -0.56 to +0.43 % | tt, 30 mismatch samples | extracted leaves |
+| Image rejection after trim, 27 C | at least 35 dB | 47.1 dB | ss | extracted leaves |
+| Image rejection, -40 to 85 C, code from 27 C | at least 30 dB | 40.6 dB | ss at -40 C | extracted leaves |
+| Path ratio flatness, 0.5 to 2 MHz | at most 0.15 dB | 0.094 dB | ss at 85 C | extracted leaves |
+| All-pass op-amp phase margin in place | at least 60 deg | 75.5 deg | ff at 85 C | extracted leaves |
+| Buffer op-amp phase margin in place | at least 60 deg | 74.1 deg | ff at 85 C | extracted leaves |
+| Summer op-amp phase margin in place | at least 60 deg | 64.6 deg | ff at 85 C | extracted leaves |
 | Op-amp GBW | at least 15 MHz | 20.4 MHz | ss at 85 C | op-amp schematic |
 | Op-amp tail margin at 0.41 V common mode | at least 0 mV | 93 mV | ss (-40 C, 1.08 V) | op-amp schematic |
-| Whole channel image rejection, typical | at least 35 dB | 51.7 dB | tt | extracted core |
-| Whole channel image rejection, every corner | at least 30 dB | 45.1 dB | ss | extracted core |
-| Supply current, en high, bias reference included | at most 330 uA | 191.8 uA | tt | extracted core |
-| Model against transistors, I/Q phase, all 32 codes | at most 0.3 deg | 0.024 deg | ss (0.014 at ff) | extracted core against the model |
-| Model op-amps' least unity-gain frequency (own row) | at least 15 MHz | 21.4 MHz | ff at 85 C | model, fitted in place (extracted core, summer schematic) |
-| Image rejection over mismatch (stretch) | at least 40 dB | 47.8 dB | tt, 30 samples | extracted core |
-| Phase within 0.5 deg (stretch) | 89.5 to 90.5 deg | 89.68 to 90.27 deg | tt and ff | extracted core |
+| Whole channel image rejection, typical | at least 35 dB | 60.3 dB | tt | extracted leaves |
+| Whole channel image rejection, every corner | at least 30 dB | 40.6 dB | ss | extracted leaves |
+| Supply current, en high, bias reference included | at most 330 uA | 191.8 uA | tt | extracted leaves |
+| Model against transistors, I/Q phase, all 32 codes | at most 0.3 deg | 0.024 deg | ss | extracted leaves against the model |
+| Model op-amps' least unity-gain frequency (own row) | at least 15 MHz | 21.0 MHz | ff at 85 C | model, fitted in place on the extracted leaves |
+| Image rejection over mismatch (stretch) | at least 40 dB | 50.6 dB | tt, 30 samples | extracted leaves |
+| Phase within 0.5 deg (stretch) | 89.5 to 90.5 deg | 90.72 deg, missed | ss | extracted leaves |
+
+The stretch row on phase misses at ss by 0.22 degree. Half a trim step there is about 0.54 degree, so the row can miss by quantisation alone, as the plan's trim budget says. It gates nothing and stands in `signoff/pending`.
+
+The whole block has rows of its own in `signoff/macro.toml`, on the trim bench at 27 C with the block extracted as one cell:
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Image rejection after trim (macro_irr_trimmed, locked) | at least 35 dB | 60.6 dB | 47.1 dB | 53.4 dB |
+| Path gain error (macro_gain_error) | -0.6 to 0.6 % | -0.02 % | +0.44 % | -0.42 % |
+| I/Q phase after trim (macro_phase_trimmed) | 88.5 to 91.5 deg | 90.37 deg | 90.71 deg | 90.23 deg |
+| Path ratio flatness (macro_flatness) | at most 0.15 dB | 0.079 dB | 0.092 dB | 0.071 dB |
+| Area (macro_area) | at most 60,000 um2 | 56,598 um2 | | |
 
 The modes have rows of the project's own in `signoff/rakwa.toml`, with the same corners:
 
 | Row | Limit | Figure | Where | Netlist |
 |---|---|---|---|---|
-| Off current from vdd, en low (idd_off) | at most 200 nA | 128.5 nA | ff at 85 C (0.25 nA at ss) | extracted core |
-| Off current from vdd at typical (idd_off_typical) | at most 10 nA | 4.4 nA | tt | extracted core |
-| Wake-up, en rising to every whole-cycle amplitude within 1 % (wake) | at most 5 us | 1.7 us | tt and ss (1.6 us at ff) | extracted core |
-| Image rejection after trim, side high, 27 C (irr_side_high) | at least 35 dB | 50.4 dB | ff | extracted core |
-| Whole channel, side high, tones exchanged (function_side_high) | at least 35 dB | 51.6 dB | tt | extracted core |
-| Side switch on-resistance at 0.27 and 0.43 V (side_switch_ohm) | at most 100 ohm | 61.9 ohm | ss, 0.43 V (17.6 ohm at tt, 11.1 ohm at ff) | side select schematic |
-| Side switch off-route resistance (side_switch_off) | at least 10 Mohm | 498 Mohm | ff at 85 C | side select schematic |
+| Off current from vdd, en low (idd_off) | at most 200 nA | 128.1 nA | ff at 85 C (0.29 nA at ss) | extracted leaves |
+| Off current from vdd at typical (idd_off_typical) | at most 10 nA | 4.4 nA | tt | extracted leaves |
+| Wake-up, en rising to every whole-cycle amplitude within 1 % (wake) | at most 5 us | 1.7 us | tt and ss (1.6 us at ff) | extracted leaves |
+| Image rejection after trim, side high, 27 C (irr_side_high) | at least 35 dB | 47.2 dB | ss | extracted leaves |
+| Whole channel, side high, tones exchanged (function_side_high) | at least 35 dB | 60.4 dB | tt | extracted leaves |
+| Side switch on-resistance at 0.27 and 0.43 V (side_switch_ohm) | at most 100 ohm | 61.9 ohm | ss, 0.43 V (17.6 ohm at tt, 11.1 ohm at ff) | extracted side select |
+| Side switch off-route resistance (side_switch_off) | at least 10 Mohm | 498 Mohm | ff at 85 C | extracted side select |
 
-Two goals of the project's own sit above the specification's limits: image rejection after trim of at least 45 dB (50.3 dB) and over temperature of at least 40 dB (41.7 dB). Both pass in `signoff run`.
+Two goals of the project's own sit above the specification's limits: image rejection after trim of at least 45 dB (47.1 dB) and over temperature of at least 40 dB (40.6 dB). Both pass in `signoff run`, the second with little room, at ss and -40 C.
 
-Trim codes and untrimmed figures at 27 C (trim bench, extracted core, `make corners`). The untrimmed figures are taken at the typical code 13.
+Trim codes and untrimmed figures at 27 C (trim bench, extracted leaves, `make corners`). The untrimmed figures are taken at the typical code 13.
 
 | Corner | Code | Codes left below / above | Phase untrimmed | IRR untrimmed | Phase trimmed | IRR trimmed |
 |---|---|---|---|---|---|---|
-| tt | 13 | 13 / 18 | 89.68 deg | 51.8 dB | 89.68 deg | 51.8 dB |
-| ss | 2 | 2 / 29 | 79.23 deg | 20.5 dB | 89.98 deg | 54.3 dB |
-| ff | 27 | 27 / 4 | 101.13 deg | 20.2 dB | 90.27 deg | 50.3 dB |
+| tt | 13 | 13 / 18 | 90.38 deg | 60.1 dB | 90.38 deg | 60.1 dB |
+| ss | 2 | 2 / 29 | 79.90 deg | 20.9 dB | 90.72 deg | 47.1 dB |
+| ff | 28 | 28 / 3 | 101.85 deg | 19.9 dB | 90.24 deg | 53.1 dB |
 
-At tt the bank nulls an R1C1 error from -21.9 % (code 31) to +24.7 % (code 0), in mean steps of 1.52 % of R1C1 (datasheet, from the trim bench's code table of the sign-off run on the extracted core).
+ff now picks code 28 and leaves three codes above it, one more than the plan's two.
 
-The whole channel (channel bench, extracted core, `make corners`) gives 78.8 mV peak of wanted output at tt, an untrimmed output offset of 0.35 mV without mismatch (0.26 mV at ss, 0.48 mV at ff), and 191.8 uA from the supply with en high, of which 5.0 uA is the bias reference into ibias. With side high and the tones exchanged it gives 51.6 dB at tt, 45.1 dB at ss and 49.3 dB at ff. The off bench at ff reads 128.5 nA, above the review's estimate of 80 nA. `doc/notes/off-current.md` splits it by block. The largest load on out that keeps 60 degrees of phase margin in every loop at every corner and temperature is 2.75 pF, with 100 kohm to vcm (`make load-sweep`, extracted core, recorded in `doc/results/load-sweep.csv`).
+At tt the bank nulls an R1C1 error from -21.0 % (code 31) to +26.4 % (code 0), in mean steps of 1.53 % of R1C1 (datasheet, from the trim bench's code table of the sign-off run on the extracted leaves).
 
-The long mismatch runs (`make mismatch` and `make mismatch SEED=11`, extracted core, tt, 27 C, 200 samples each) ran every sample. At the default draw the gain error is -0.48 to +0.47 % at mean and 3 sigma, the image rejection at least 46.8 dB and the trimmed phase 89.53 to 90.43 degrees. At seed 11 they are -0.58 to +0.55 %, 47.7 dB and 89.52 to 90.42 degrees. They are recorded in `doc/results/mismatch.md` and `doc/results/mismatch-seed-11.md`.
+The whole channel (channel bench, extracted leaves, `make corners`) gives 78.8 mV peak of wanted output at tt, an untrimmed output offset of 0.35 mV without mismatch (0.26 mV at ss, 0.49 mV at ff), and 191.8 uA from the supply with en high, of which 5.0 uA is the bias reference into ibias. With side high and the tones exchanged it gives 60.4 dB at tt, 40.7 dB at ss and 44.3 dB at ff. The off bench at ff reads 128.1 nA. `doc/notes/off-current.md` splits it by block. The largest load on out that keeps 60 degrees of phase margin in every loop at every corner and temperature is 2.5 pF, with 100 kohm to vcm (`make load-sweep`, extracted leaves, recorded in `doc/results/load-sweep.csv`). At 2.75 pF the summer keeps 59.8 degrees at ff and 85 C, where the schematic summer had kept 60.8.
 
-The Verilog-A model (`model/rakwa.va`, described in `doc/model.md`) has the IP's pins, side select and power-down included. It is fitted at each corner by the model bench from block runs at that corner: the op-amp open loop, the resistor networks at DC, the all-pass in place over every code and the buffer in place, and the side switch from the drop between the pins and the internal inputs. It then runs at every code beside the transistors' own trim search. Over all 32 codes it is within 0.024 degree of the transistors' I/Q phase at 1 MHz (`make model`, extracted core). `make model` records it at every corner and runs image rejection from 0.5 to 2 MHz on the model over 1000 mismatch draws, in `doc/results/model.md`. Those are model results. No bench compares the model with the transistors at side high. The datasheet, `doc/datasheet.md`, is built by `make datasheet` from the last `signoff run`, the model record, the load sweep and short runs of its own.
+The long mismatch runs (`make mismatch` and `make mismatch SEED=11`, tt, 27 C, 200 samples each) were made before the whole block was drawn, on the extracted core with the other blocks from their schematics, and were not run again on the extracted leaves. They ran every sample. At the default draw the gain error is -0.48 to +0.47 % at mean and 3 sigma, the image rejection at least 46.8 dB and the trimmed phase 89.53 to 90.43 degrees. At seed 11 they are -0.58 to +0.55 %, 47.7 dB and 89.52 to 90.42 degrees. They are recorded in `doc/results/mismatch.md` and `doc/results/mismatch-seed-11.md`.
+
+The Verilog-A model (`model/rakwa.va`, described in `doc/model.md`) has the IP's pins, side select and power-down included. It is fitted at each corner by the model bench from block runs at that corner: the op-amp open loop, the resistor networks at DC, the all-pass in place over every code and the buffer in place, and the side switch from the drop between the pins and the internal inputs. It then runs at every code beside the transistors' own trim search. Over all 32 codes it is within 0.024 degree of the transistors' I/Q phase at 1 MHz at every corner (`make model`, extracted leaves). `make model` records it at every corner and runs image rejection from 0.5 to 2 MHz on the model over 1000 mismatch draws, in `doc/results/model.md`. Those are model results. No bench compares the model with the transistors at side high. The datasheet, `doc/datasheet.md`, is built by `make datasheet` from the last `signoff run`, the model record, the load sweep and short runs of its own.
 
 The trim search and the model's fit reach their operating points by source stepping alone, which is about 2.7 times faster than gmin stepping here. Where ngspice falls back to its transient op, the deck is run again with gmin stepping, and the bench prints gmin_reruns (`doc/notes/bias-generator-source-stepping.md`).
 
-Planted faults are patches in `tests/faults/` that `signoff run` applies to a copy. In `signoff/rakwa.toml`, ca_without_cn (Ca sized as Cb alone) is a listed miss on irr_trimmed and is caught on ratio_flatness, miller_cap_oversized (the op-amp's Miller capacitor entered with its side doubled) is caught on opamp_gbw on the transistors and on model_unity_gain, the model's fitted op-amps, and side_cross_gate (one cross switch of the side select gated by the inverter's output, so a straight and a crossed route are on together) is caught on side_switch_off. The listed miss stays, so two entries of the Ca patch rerun the trim bench. In `signoff/core.toml`, r1_end_open (R1 left open at the bank) is caught by LVS.
+Planted faults are patches in `tests/faults/` that `signoff run` applies to a copy. Each circuit fault patches a drawn block's script and its schematic alike and is rebuilt with `make layout` (`doc/notes/faults-on-drawn-leaves.md`). In `signoff/rakwa.toml`, ca_without_cn (Ca sized as Cb alone) is a listed miss on irr_trimmed (44.4 dB at ff) and is caught on ratio_flatness (0.154 dB at ff and 85 C), miller_cap_oversized (the op-amp's Miller capacitor drawn with one side doubled) is caught on opamp_gbw on the transistors (12.4 MHz at ss and 85 C) and on model_unity_gain, the model's fitted op-amps (13.9 MHz at ff), and side_cross_gate (the cross routes' gate bar joined to the inverter's output, so straight and crossed routes are on together) is caught on side_switch_off. The listed miss stays, so two entries of the Ca patch rerun the trim bench. In `signoff/macro.toml`, ap_inn_long_route (ap_inn routed out along the channel and back, about 300 um) is caught on macro_gain_error (-0.76 % at ff). In `signoff/core.toml`, r1_end_open (R1 left open at the bank) is caught by LVS.
 
 Rakwa has no logic. The trim code, en and side are held on their pins, so no logic flow, logic bench or slack check is built.
 
-The six crossings of the ranges (slow MOS hot, and at 1.32 V and cold; fast MOS at 1.08 V and hot, and cold; each MOS corner against the opposite passives) are run by `make crossings` (the opamp, stability, trim, bank, off and side_switch benches, extracted core, no mismatch) and recorded in `doc/results/crossings.md`. Every row that those benches serve is met there, at worst 42.4 dB of image rejection over temperature (fast MOS cold), 73.9 degrees of buffer phase margin (slow MOS with bcs passives), 108 nA of off current and 61.9 ohm of side switch. idd_off_typical reads as missed there only because signoff sim applies that tt row to every crossing corner, as the record says.
+The six crossings of the ranges (slow MOS hot, and at 1.32 V and cold; fast MOS at 1.08 V and hot, and cold; each MOS corner against the opposite passives) are run by `make crossings` (the opamp, stability, trim, bank, off and side_switch benches, extracted leaves, no mismatch) and recorded in `doc/results/crossings.md`. Every binding row and every row of the project's own that those benches serve is met there, at worst 40.4 dB of image rejection over temperature (slow MOS at 1.32 V, -40 C), 73.0 degrees of buffer phase margin (slow MOS with bcs passives), 108 nA of off current and 61.9 ohm of side switch. Two rows read as missed there. idd_off_typical does only because signoff sim applies that tt row to every crossing corner, as the record says. The stretch row on phase (at most 0.5 degree off) misses at three crossings, at worst 90.75 degrees (fast MOS with wcs passives), by the trim's quantisation as at ss.
 
 ## Use
 
-The project needs ngspice 45, OpenVAF, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off command, which also runs DRC, LVS and extraction. Only SIGNOFF PASS from `signoff` is signed off. What is not met or not built yet is listed in `signoff/pending`. The remaining set-up (make, patch, git and the Python packages numpy, pytest and matplotlib) is installed by `.ci/run`, and every make target that runs Python installs the packages from `requirements.txt` when one is missing:
+The project needs ngspice 45, OpenVAF, KLayout, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off command, which also runs DRC, LVS and extraction. Only SIGNOFF PASS from `signoff` is signed off. What is not met or not built yet is listed in `signoff/pending`. The remaining set-up (make, patch, git and the Python packages numpy, pytest and matplotlib) is installed by `.ci/run`, and every make target that runs Python installs the packages from `requirements.txt` when one is missing:
 
 ```
 bash .ci/run      # set-up, then the tests
@@ -115,9 +129,9 @@ The test command, which CI runs, is:
 make test
 ```
 
-It runs pytest, draws the core, compiles the model, and then runs `signoff run` on each configuration in `signoff/`: `signoff/rakwa.toml` holds every row of the specification, and `signoff/core.toml` holds the drawn core's DRC, LVS, extraction and its own row.
+It runs pytest, draws the block, compiles the model, and then runs `signoff run` on each configuration in `signoff/`, side by side, each into its own log under `build/logs/`: `signoff/rakwa.toml` holds every row of the specification on the extracted leaves, `signoff/macro.toml` the whole block's DRC, LVS, LEF check, extraction and its own rows, and `signoff/core.toml` the drawn core's DRC, LVS, extraction and its own row.
 
-Other targets are `make layout` (build/layout/core.gds, never committed), `make pex` (the extracted core), `make layout-png` (`doc/layout.png`), `make corners` (`doc/results/corners.txt`), `make crossings` (`doc/results/crossings.md`), `make mismatch` (200 samples, recorded in `doc/results/mismatch.md` with any failures, or with `SEED=11` another draw in `doc/results/mismatch-seed-11.md`), `make load-sweep` (the stability bench over the load capacitance, `doc/results/load-sweep.csv`), `make trim CORNER=ss` (the code table at 27 C), `make model-osdi` (`build/model/rakwa.osdi`), `make model` (the model bench at every corner and the long model records in `doc/results/model.md`) and `make datasheet` (`doc/datasheet.md`, after `make test`, `make model` and `make load-sweep`).
+Other targets are `make layout` (the GDS of the whole block and of each leaf, and the LEF abstract, in `build/layout/`, never committed), `make pex` (the extracted core and whole block), `make layout-png` (`doc/layout.png` and `doc/layout-core.png`), `make corners` (`doc/results/corners.txt`), `make crossings` (`doc/results/crossings.md`), `make mismatch` (200 samples, recorded in `doc/results/mismatch.md` with any failures, or with `SEED=11` another draw in `doc/results/mismatch-seed-11.md`), `make load-sweep` (the stability bench over the load capacitance, `doc/results/load-sweep.csv`), `make trim CORNER=ss` (the code table at 27 C), `make model-osdi` (`build/model/rakwa.osdi`), `make model` (the model bench at every corner and the long model records in `doc/results/model.md`) and `make datasheet` (`doc/datasheet.md`, after `make test`, `make model` and `make load-sweep`).
 
 `.ci/run` on a clean clone of the commit that added the modes, with an empty HOME, ran in 14 min 24 s wall on 8 cores. Of that, the planted faults of `signoff/rakwa.toml` took 8 min 13 s. One trim run under the Ca patch (ss, -40 C) took the rerun with gmin stepping.
 
@@ -125,12 +139,12 @@ Other targets are `make layout` (build/layout/core.gds, never committed), `make 
 
 | Folder | Contents |
 |---|---|
-| `design/` | one SPICE subcircuit a block: bias_tree, opamp, cap_bank, feedback, side_select (leaves), core (drawn), summer, rakwa |
-| `layout/` | KLayout scripts of the drawn core and its blocks (opamp, bank, r1, core) and the picture script |
+| `design/` | one SPICE subcircuit a block: opamp, cap_bank, core, feedback, summer, bias_tree, side_select and the top rakwa, the top's estimated wires (top_wires.sp) and the port-only module (rakwa.sv) |
+| `layout/` | KLayout scripts of the top cell and every leaf (core with opamp, bank and r1, feedback, summer, bias_tree, side_select), the LEF writer and the picture script |
 | `benches/` | plain ngspice decks: opamp (open loop), stability (Tian's loop gain in place), cap_bank (the bank's loss at four codes), off (supply current with en low), wake (wake-up from power-down), side_switch (the side select's routes), noise and offset (for the datasheet) |
 | `model/` | the Verilog-A model |
 | `rakwa/` | the measurement package, the fit of the model, the datasheet generator with its template, the wake bench's post script, the load sweep's record, and the trim, channel and model benches, which are command benches |
-| `signoff/` | the configurations of the whole IP and of the drawn core, their locked rows and the pending list |
+| `signoff/` | the configurations of the specification's rows (rakwa), the whole drawn block (macro) and the drawn core (core), their locked rows and the pending list |
 | `crossings/` | the configuration of the crossing corners, outside CI |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, model description, design review table, design notes, recorded results |

@@ -54,29 +54,29 @@ Every figure below was simulated under these conditions, at the corners of the s
 
 ## Electrical characteristics
 
-Minimum and maximum are taken over the corners (and temperatures where the conditions name them), with the place of each in parentheses, and typical is tt at 27 C. For mismatch rows, typical is the mean and the bounds are the mean and 3 sigma. In the netlist column, "extracted core" means the core (both op-amps, R1 and the C1 bank) from its extracted layout with the other blocks from their schematics, "op-amp schematic" the op-amp alone, and "schematic" the bench's blocks from their schematics. The sign-off column gives the row's status in the last sign-off run, and the run column names the run (see Runs).
+Minimum and maximum are taken over the corners (and temperatures where the conditions name them), with the place of each in parentheses, and typical is tt at 27 C. For mismatch rows, typical is the mean and the bounds are the mean and 3 sigma. In the netlist column, "extracted leaves" means every drawn leaf (core, feedback networks, summer, bias tree, side select) from its own extracted layout, with the top level from its schematic and the top's wires estimated from the whole extraction, "extracted core" the core alone from its extracted layout with the other blocks from their schematics, "op-amp schematic" the op-amp alone, and "schematic" the bench's blocks from their schematics. The whole block extracted as one cell has its own rows under Area. The sign-off column gives the row's status in the last sign-off run, and the run column names the run (see Runs).
 
 ### Phase and image rejection (1 MHz)
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Sign-off | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| I/Q phase error before trim | 27 C, code 13 | -10.77 (ss) | -0.32 | 11.13 (ff) | deg |  |  | extracted core | sign-off |
-| Image rejection before trim | 27 C, code 13 | 20.2 (ff) | 51.8 | 51.8 (tt) | dB |  |  | extracted core | sign-off |
-| I/Q phase error after trim | 27 C, code picked at 27 C | -0.32 (tt, 27 C) | -0.32 | 0.26 (ff, 27 C) | deg | -1.5 to 1.5 | met | extracted core | sign-off |
-| Image rejection after trim | 27 C, code picked at 27 C | 50.3 (ff, 27 C) | 51.8 | 54.3 (ss, 27 C) | dB | at least 35 | met | extracted core | sign-off |
-| Image rejection over temperature | -40, 27 and 85 C, code picked at 27 C | 41.7 (tt, 85 C) | 51.8 | 54.3 (ss, 27 C) | dB | at least 30 | met | extracted core | sign-off |
-| Path gain mismatch | 27 C, tt, 30 mismatch samples | -0.516 (mean - 3 sigma) | -0.067 | 0.382 (mean + 3 sigma) | % | -1 to 1 (mean and 3 sigma) | met | extracted core | sign-off |
-| Image rejection over mismatch (stretch) | 27 C, tt, 30 mismatch samples, least, mean and greatest | 47.8 (tt, sample 9) | 51.4 | 61.1 (tt, sample 2) | dB | at least 40 | met (stretch) | extracted core | sign-off |
-| All-pass to buffer magnitude ratio flatness | 0.5 to 2 MHz, -40, 27 and 85 C | 0.078 (ff, -40 C) | 0.083 | 0.096 (ss, 85 C) | dB | at most 0.15 | met | extracted core | sign-off |
+| I/Q phase error before trim | 27 C, code 13 | -10.10 (ss) | 0.38 | 11.85 (ff) | deg |  |  | extracted leaves | sign-off |
+| Image rejection before trim | 27 C, code 13 | 19.9 (ff) | 60.1 | 60.1 (tt) | dB |  |  | extracted leaves | sign-off |
+| I/Q phase error after trim | 27 C, code picked at 27 C | 0.23 (ff, 27 C) | 0.38 | 0.72 (ss, 27 C) | deg | -1.5 to 1.5 | met | extracted leaves | sign-off |
+| Image rejection after trim | 27 C, code picked at 27 C | 47.1 (ss, 27 C) | 60.1 | 60.1 (tt, 27 C) | dB | at least 35 | met | extracted leaves | sign-off |
+| Image rejection over temperature | -40, 27 and 85 C, code picked at 27 C | 40.6 (ss, -40 C) | 60.1 | 60.1 (tt, 27 C) | dB | at least 30 | met | extracted leaves | sign-off |
+| Path gain mismatch | 27 C, tt, 30 mismatch samples | -0.558 (mean - 3 sigma) | -0.065 | 0.428 (mean + 3 sigma) | % | -1 to 1 (mean and 3 sigma) | met | extracted leaves | sign-off |
+| Image rejection over mismatch (stretch) | 27 C, tt, 30 mismatch samples, least, mean and greatest | 50.6 (tt, sample 17) | 59.1 | 68.7 (tt, sample 19) | dB | at least 40 | met (stretch) | extracted leaves | sign-off |
+| All-pass to buffer magnitude ratio flatness | 0.5 to 2 MHz, -40, 27 and 85 C | 0.069 (ff, -40 C) | 0.078 | 0.094 (ss, 85 C) | dB | at most 0.15 | met | extracted leaves | sign-off |
 
 ### Op-amps
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Sign-off | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| All-pass op-amp phase margin | in place, -40, 27 and 85 C | 76.6 (ff, 85 C) | 82.6 | 89.6 (ss, -40 C) | deg | at least 60 | met | extracted core | sign-off |
-| Buffer op-amp phase margin | in place, -40, 27 and 85 C | 75.1 (ff, 85 C) | 81.7 | 89.4 (ss, -40 C) | deg | at least 60 | met | extracted core | sign-off |
-| Summer op-amp phase margin | in place, -40, 27 and 85 C | 65.7 (ff, 85 C) | 72.3 | 79.1 (ss, -40 C) | deg | at least 60 | met | extracted core | sign-off |
-| Largest load capacitance on out | stability bench over the load, every phase margin at least 60 deg at this and every smaller load, tt, ss, ff, -40, 27 and 85 C |  |  | 2.75 | pF |  |  | extracted core, schematic summer | load sweep |
+| All-pass op-amp phase margin | in place, -40, 27 and 85 C | 75.5 (ff, 85 C) | 81.6 | 88.6 (ss, -40 C) | deg | at least 60 | met | extracted leaves | sign-off |
+| Buffer op-amp phase margin | in place, -40, 27 and 85 C | 74.1 (ff, 85 C) | 80.8 | 88.5 (ss, -40 C) | deg | at least 60 | met | extracted leaves | sign-off |
+| Summer op-amp phase margin | in place, -40, 27 and 85 C | 64.6 (ff, 85 C) | 71.2 | 78.1 (ss, -40 C) | deg | at least 60 | met | extracted leaves | sign-off |
+| Largest load capacitance on out | stability bench over the load, every phase margin at least 60 deg at this and every smaller load, tt, ss, ff, -40, 27 and 85 C |  |  | 2.50 | pF |  |  | extracted leaves | load sweep |
 | Op-amp gain-bandwidth product | summer load, -40, 27 and 85 C | 20.4 (ss, 85 C) | 26.6 | 36.9 (ff, -40 C) | MHz | at least 15 | met | op-amp schematic | sign-off |
 | Op-amp tail margin | 0.41 V common mode, corner temperature | 93 (ss) | 271 | 462 (ff) | mV | at least 0 | met | op-amp schematic | sign-off |
 
@@ -84,56 +84,77 @@ Minimum and maximum are taken over the corners (and temperatures where the condi
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Sign-off | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| Image rejection, wanted and image tones | 40 mV tones, corner temperature, code picked at 27 C | 45.1 (ss) | 51.7 | 51.7 (tt) | dB | at least 30 | met | extracted core | sign-off |
-| Supply current | en high, bias reference included, corner temperature | 180 (ss) | 192 | 200 (ff) | uA | at most 330 at tt | met | extracted core | sign-off |
-| Output offset, no mismatch | code picked at 27 C, transient mean | 0.26 (ss) | 0.35 | 0.48 (ff) | mV |  |  | extracted core | sign-off |
-| Output offset over mismatch | tt, 27 C, code 13, 200 samples, operating point | -7.85 (mean - 3 sigma) | 0.56 | 8.97 (mean + 3 sigma) | mV |  |  | extracted core | offset |
+| Image rejection, wanted and image tones | 40 mV tones, corner temperature, code picked at 27 C | 40.6 (ss) | 60.3 | 60.3 (tt) | dB | at least 30 | met | extracted leaves | sign-off |
+| Supply current | en high, bias reference included, corner temperature | 180 (ss) | 192 | 200 (ff) | uA | at most 330 at tt | met | extracted leaves | sign-off |
+| Output offset, no mismatch | code picked at 27 C, transient mean | 0.26 (ss) | 0.35 | 0.49 (ff) | mV |  |  | extracted leaves | sign-off |
+| Output offset over mismatch | tt, 27 C, code 13, 200 samples, operating point | -8.05 (mean - 3 sigma) | 0.29 | 8.63 (mean + 3 sigma) | mV |  |  | extracted leaves | offset |
 
 ### Power-down
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Sign-off | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| Supply current from vdd, powered down | en low, bias generator on, corner temperature | 0.3 (ss) | 4.4 | 128.5 (ff) | nA | at most 200 | met | extracted core | sign-off |
-| Supply current from vdd, powered down, at typical | en low, bias generator on, tt, 27 C | 4.4 (tt) | 4.4 | 4.4 (tt) | nA | at most 10 | met | extracted core | sign-off |
-| Wake-up time | en rising until every whole-cycle amplitude of out stays within 1% of its final value, corner temperature | 1.60 (ff) | 1.70 | 1.70 (tt) | us | at most 5 | met | extracted core | sign-off |
+| Supply current from vdd, powered down | en low, bias generator on, corner temperature | 0.3 (ss) | 4.4 | 128.1 (ff) | nA | at most 200 | met | extracted leaves | sign-off |
+| Supply current from vdd, powered down, at typical | en low, bias generator on, tt, 27 C | 4.4 (tt) | 4.4 | 4.4 (tt) | nA | at most 10 | met | extracted leaves | sign-off |
+| Wake-up time | en rising until every whole-cycle amplitude of out stays within 1% of its final value, corner temperature | 1.60 (ff) | 1.70 | 1.70 (tt) | us | at most 5 | met | extracted leaves | sign-off |
 
 ### Image-side select
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Sign-off | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| Image rejection after trim, side high | 27 C, code picked at 27 C, tone below the LO kept | 50.4 (ff, 27 C) | 51.7 | 54.3 (ss, 27 C) | dB | at least 35 | met | extracted core | sign-off |
-| Image rejection, side high, wanted and image tones | 40 mV tones exchanged, tt, 27 C, code picked at 27 C | 51.6 (tt) | 51.6 | 51.6 (tt) | dB | at least 35 | met | extracted core | sign-off |
+| Image rejection after trim, side high | 27 C, code picked at 27 C, tone below the LO kept | 47.2 (ss, 27 C) | 60.2 | 60.2 (tt, 27 C) | dB | at least 35 | met | extracted leaves | sign-off |
+| Image rejection, side high, wanted and image tones | 40 mV tones exchanged, tt, 27 C, code picked at 27 C | 60.4 (tt) | 60.4 | 60.4 (tt) | dB | at least 35 | met | extracted leaves | sign-off |
 | Side-select route on-resistance | each route at 0.27 and 0.43 V, corner temperature | 11.1 (ff) | 17.6 | 61.9 (ss) | ohm | at most 100 | met | schematic | sign-off |
-| Side-select route off resistance | each route that is off, at 0.27 and 0.43 V, corner temperature | 498 (ff) | 96,805 | 498,264,000 (ss) | Mohm | at least 10 | met | schematic | sign-off |
+| Side-select route off resistance | each route that is off, at 0.27 and 0.43 V, corner temperature | 498 (ff) | 96,772 | 91,084,600 (ss) | Mohm | at least 10 | met | schematic | sign-off |
 
 ### Trim
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Sign-off | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| I/Q phase at code 0 | 1 MHz, 27 C | 92.20 (ss) | 102.54 | 113.40 (ff) | deg |  |  | extracted core | sign-off |
-| I/Q phase at code 31 | 1 MHz, 27 C | 66.00 (ss) | 76.00 | 87.50 (ff) | deg |  |  | extracted core | sign-off |
-| Mean phase step | 1 MHz, 27 C, code 0 to 31 | -0.856 (tt) | -0.856 | -0.835 (ff) | deg |  |  | extracted core | sign-off |
-| R1C1 error that code 0 nulls | 1 MHz, 27 C, relative to the corner's R1C1 | 3.9 (ss) | 24.7 | 52.2 (ff) | % |  |  | extracted core | sign-off |
-| R1C1 error that code 31 nulls | 1 MHz, 27 C, relative to the corner's R1C1 | -35.1 (ss) | -21.9 | -4.3 (ff) | % |  |  | extracted core | sign-off |
-| Mean R1C1 step | 1 MHz, 27 C, code 0 to 31, geometric mean | 1.51 (ff) | 1.52 | 1.53 (ss) | % |  |  | extracted core | sign-off |
-| C1 at code 0 | fitted | 1.477 (ff) | 1.614 | 1.753 (ss) | pF |  |  | model | model |
-| C1 at code 31 | fitted | 2.325 (ff) | 2.557 | 2.789 (ss) | pF |  |  | model | model |
+| I/Q phase at code 0 | 1 MHz, 27 C | 92.95 (ss) | 103.32 | 114.18 (ff) | deg |  |  | extracted leaves | sign-off |
+| I/Q phase at code 31 | 1 MHz, 27 C | 66.56 (ss) | 76.61 | 88.14 (ff) | deg |  |  | extracted leaves | sign-off |
+| Mean phase step | 1 MHz, 27 C, code 0 to 31 | -0.861 (tt) | -0.861 | -0.840 (ff) | deg |  |  | extracted leaves | sign-off |
+| R1C1 error that code 0 nulls | 1 MHz, 27 C, relative to the corner's R1C1 | 5.3 (ss) | 26.4 | 54.5 (ff) | % |  |  | extracted leaves | sign-off |
+| R1C1 error that code 31 nulls | 1 MHz, 27 C, relative to the corner's R1C1 | -34.4 (ss) | -21.0 | -3.2 (ff) | % |  |  | extracted leaves | sign-off |
+| Mean R1C1 step | 1 MHz, 27 C, code 0 to 31, geometric mean | 1.52 (ff) | 1.53 | 1.54 (ss) | % |  |  | extracted leaves | sign-off |
+| C1 at code 0 | fitted | 1.478 (ff) | 1.615 | 1.753 (ss) | pF |  |  | model | model |
+| C1 at code 31 | fitted | 2.326 (ff) | 2.557 | 2.789 (ss) | pF |  |  | model | model |
 | C1 step | fitted | 27.36 (ff) | 30.40 | 33.43 (ss) | fF |  |  | model | model |
-| Model against transistors, I/Q phase | 1 MHz, all 32 codes, corner temperature | 0.014 (ff) | 0.022 | 0.024 (ss) | deg | at most 0.3 | met | model | model |
+| Model against transistors, I/Q phase | 1 MHz, all 32 codes, corner temperature | 0.024 (ff) | 0.024 | 0.024 (ss) | deg | at most 0.3 | met | model | model |
 
 ### Area
 
-The drawn core is 150.6 by 160.9 um (24,222 um2), read from `build/layout/core.gds` with KLayout's Python module, and equal to the core.area_um2 figure of `signoff run signoff/core.toml`. The feedback networks, the summer, the bias tree and the side select are not drawn, so the area of the whole IP is not given here.
+The whole block is 219.5 by 257.9 um (56,598 um2), read from `build/layout/rakwa.gds` with KLayout's Python module, and equal to the rakwa.area_um2 figure of `signoff run signoff/macro.toml`. The core inside it is 150.6 by 160.9 um (24,222 um2), read from `build/layout/core.gds`.
+
+### Whole block
+
+These rows run the trim bench at 27 C on the whole block extracted as one cell (`signoff run signoff/macro.toml`), at tt, ss and ff. The rows above take the leaves from their own extractions and the top level from its schematic with estimated wires.
+
+| Row | Condition | Sign-off | Figure |
+|---|---|---|---|
+| macro_irr_trimmed | Image rejection at 1 MHz and 27 C after trim, every corner, on the extracted whole block | pass | 47.105 dB (at least 35) at ss temp=27; 3 values from 47.105 to 60.57 |
+| macro_gain_error | Path gain mismatch at 1 MHz and 27 C after trim, every corner, on the extracted whole block | pass | 0.438094 % (at least -0.6, at most 0.6) at ss temp=27; 3 values from -0.42498 to 0.43809 |
+| macro_phase_trimmed | I/Q phase difference at 1 MHz after trim at 27 C, every corner, on the extracted whole block | pass | 90.7095 deg (at least 88.5, at most 91.5) at ss temp=27; 3 values from 90.23 to 90.71 |
+| macro_flatness | All-pass to buffer path magnitude ratio within 0.15 dB from 0.5 to 2 MHz at 27 C, on the extracted whole block | pass | 0.0916668 dB (at most 0.15) at ss temp=27; 3 values from 0.070648 to 0.091667 |
+
+### Views
+
+| View | File | Made by |
+|---|---|---|
+| GDS of the whole block | `build/layout/rakwa.gds` | `make layout` |
+| LEF abstract | `build/layout/rakwa.lef` | `make layout` |
+| SPICE netlist | `design/rakwa.sp` with the leaves under `design/` | by hand |
+| port-only module | `design/rakwa.sv` | by hand |
+| Verilog-A model | `model/rakwa.va` | by hand, fitted by `make model` |
 
 ## Output noise
 
-Noise is simulated with `.noise` on the whole IP at tt and 27 C, on the extracted core, with code 13 and the bench sources (1 kohm on each input, whose noise is included). The run must use ngspice's Sparse solver, which its log names, because KLU gives wrong `.noise` results. Before the figures are taken, a lone rppd unit in the same deck must make the noise of sqrt(4kTR) within 3%, with R from its own DC voltage at 1 uA.
+Noise is simulated with `.noise` on the whole IP at tt and 27 C, on the extracted leaves, with code 13 and the bench sources (1 kohm on each input, whose noise is included). The run must use ngspice's Sparse solver, which its log names, because KLU gives wrong `.noise` results. Before the figures are taken, a lone rppd unit in the same deck must make the noise of sqrt(4kTR) within 3%, with R from its own DC voltage at 1 uA.
 
 | Figure | Value | Unit |
 |---|---|---|
-| Output noise density at 1 MHz | 129.4 | nV/sqrt(Hz) |
-| Output noise, 0.5 to 2 MHz | 153.5 | uV rms |
-| Output noise, 0.5 to 2 MHz, as ngspice integrates it | 153.4 | uV rms |
+| Output noise density at 1 MHz | 129.5 | nV/sqrt(Hz) |
+| Output noise, 0.5 to 2 MHz | 153.6 | uV rms |
+| Output noise, 0.5 to 2 MHz, as ngspice integrates it | 153.6 | uV rms |
 | Lone rppd unit, R | 10,000 | ohm |
 | Lone rppd unit, noise at 1 MHz | 12.875 | nV/sqrt(Hz) |
 | sqrt(4kTR) of that unit | 12.875 | nV/sqrt(Hz) |
@@ -143,13 +164,13 @@ The integrated figure is the trapezoid sum of the power density over 0.5 to 2 MH
 
 ## Output offset
 
-The untrimmed output offset, v(out) - v(vcm), is taken from the operating point with both inputs at vcm through their 1 kohm sources and code 13, at tt and 27 C, over N = 200 mismatch samples with the kit's mismatch models and signoff's fixed seeds (run `offset`, extracted core). A sample whose operating point fails fails its run, and the datasheet is then not built. The mean is 0.562 mV and sigma 2.803 mV, so mean and 3 sigma span -7.85 to 8.97 mV. The channel bench's transient gives the offset without mismatch at each corner (Whole channel above).
+The untrimmed output offset, v(out) - v(vcm), is taken from the operating point with both inputs at vcm through their 1 kohm sources and code 13, at tt and 27 C, over N = 200 mismatch samples with the kit's mismatch models and signoff's fixed seeds (run `offset`, extracted leaves). A sample whose operating point fails fails its run, and the datasheet is then not built. The mean is 0.290 mV and sigma 2.782 mV, so mean and 3 sigma span -8.05 to 8.63 mV. The channel bench's transient gives the offset without mismatch at each corner (Whole channel above).
 
 ## Image rejection
 
 ![Image rejection against frequency](datasheet/irr_frequency.png)
 
-The transistor curve is the trim bench's AC search at tt, 27 C and its picked code 13 (sign-off run, `search_13_i.txt` and `_q.txt`), with H_I = out/v_i and H_Q = out/v_q. The model curves are the mean and the mean less 3 sigma over 1000 mismatch draws of the model at tt and code 13, from the model results (marked as model results). The all-pass is at 90 degrees near 1 MHz only, so the transistor curve falls to 9.6 dB at 0.5 MHz and 9.3 dB at 2 MHz.
+The transistor curve is the trim bench's AC search at tt, 27 C and its picked code 13 (sign-off run, `search_13_i.txt` and `_q.txt`), with H_I = out/v_i and H_Q = out/v_q. The model curves are the mean and the mean less 3 sigma over 1000 mismatch draws of the model at tt and code 13, from the model results (marked as model results). The all-pass is at 90 degrees near 1 MHz only, so the transistor curve falls to 9.5 dB at 0.5 MHz and 9.4 dB at 2 MHz.
 
 ![Image rejection against temperature](datasheet/irr_temperature.png)
 
@@ -157,9 +178,9 @@ The temperature curves come from run `temperature`, the trim bench at each corne
 
 | Corner | Code | -40 C | -10 C | 27 C | 55 C | 85 C |
 |---|---|---|---|---|---|---|
-| tt | 13 | 52.4 dB | 68.1 dB | 51.8 dB | 45.8 dB | 41.7 dB |
-| ss | 2 | 45.0 dB | 48.6 dB | 54.3 dB | 49.9 dB | 44.4 dB |
-| ff | 27 | 42.4 dB | 44.9 dB | 50.3 dB | 55.3 dB | 49.4 dB |
+| tt | 13 | 44.5 dB | 48.1 dB | 60.1 dB | 55.8 dB | 46.6 dB |
+| ss | 2 | 40.6 dB | 42.8 dB | 47.1 dB | 52.2 dB | 50.7 dB |
+| ff | 28 | 45.7 dB | 49.1 dB | 53.1 dB | 49.2 dB | 44.4 dB |
 
 ## Trimming
 
@@ -169,11 +190,11 @@ The trim code is picked once, at 27 C. The trim bench runs an AC analysis at 1 M
 
 | Corner | Code | Codes left below | Codes left above | Phase before trim | Phase after trim | IRR before trim | IRR after trim |
 |---|---|---|---|---|---|---|---|
-| tt | 13 | 13 | 18 | 89.68 deg | 89.68 deg | 51.8 dB | 51.8 dB |
-| ss | 2 | 2 | 29 | 79.23 deg | 89.98 deg | 20.5 dB | 54.3 dB |
-| ff | 27 | 27 | 4 | 101.13 deg | 90.26 deg | 20.2 dB | 50.3 dB |
+| tt | 13 | 13 | 18 | 90.38 deg | 90.38 deg | 60.1 dB | 60.1 dB |
+| ss | 2 | 2 | 29 | 79.90 deg | 90.72 deg | 20.9 dB | 47.1 dB |
+| ff | 28 | 28 | 3 | 101.85 deg | 90.23 deg | 19.9 dB | 53.1 dB |
 
-The typical code is 13. A code near either end of the bank means that the die has used most of its range: the trim bench prints the steps left as codes_below and codes_above, and at the ends the trimmed phase error grows because the die is near the limit of the bank's R1C1 span. On the extracted core, ss picks code 2 and ff picks code 27. The mean phase step and the model's C1 step are in the Trim rows above.
+The typical code is 13. A code near either end of the bank means that the die has used most of its range: the trim bench prints the steps left as codes_below and codes_above, and at the ends the trimmed phase error grows because the die is near the limit of the bank's R1C1 span. On the extracted core, ss picks code 2 and ff picks code 28. The mean phase step and the model's C1 step are in the Trim rows above.
 
 The Trim rows also give that span at each corner as the R1C1 error, relative to the corner's R1C1, that code 0 and code 31 null. It is taken from the trim bench's code table at 27 C (codes.csv of the sign-off run). With phase_k the I/Q phase at code k, the all-pass runs at w R1 C1 = x_k = tan(90 deg - phase_k / 2), since the I/Q phase is 180 degrees less the all-pass lag of 2 atan(w R1 C1). A part whose R1C1 is (1 + e) times the corner's is trimmed by the code at which (1 + e) x_k = 1, so code 0 nulls e = 1/x_0 - 1 (R1C1 high) and code 31 nulls e = 1/x_31 - 1 (R1C1 low). The mean R1C1 step is (x_31/x_0)^(1/31) - 1.
 
@@ -183,13 +204,13 @@ The model figures come from the model results, written by make model (rakwa/mode
 
 | Corner | Code | Least unity gain (MHz) | A0 (dB) | R1 (kohm) | C1 code 0 (pF) | C1 code 31 (pF) | C1 step (fF) | Phase against transistors (deg) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 13 | 24.05 | 62.59 | 80 | 1.614 | 2.557 | 30.4 | 0.022 |
-| ss | 2 | 28.79 | 64.74 | 87.14 | 1.753 | 2.789 | 33.43 | 0.024 |
-| ff | 27 | 21.37 | 59.77 | 72.82 | 1.477 | 2.325 | 27.36 | 0.014 |
+| tt | 13 | 23.58 | 62.59 | 80 | 1.615 | 2.557 | 30.4 | 0.024 |
+| ss | 2 | 28.21 | 64.74 | 87.14 | 1.753 | 2.789 | 33.43 | 0.024 |
+| ff | 28 | 20.96 | 59.77 | 72.82 | 1.478 | 2.326 | 27.36 | 0.024 |
 
 ## Layout
 
-![Core layout](layout.png)
+![Whole block layout](layout.png)
 
 The picture is `doc/layout.png`, drawn by `make layout-png`.
 
@@ -204,7 +225,7 @@ The picture is `doc/layout.png`, drawn by `make layout-png`.
 | temperature | `signoff sim signoff/rakwa.toml trim --corner tt,ss,ff --at temp=-40,-10,27,55,85 --samples 0 -j 3 --out build/datasheet/temperature` | `build/datasheet/temperature` |
 | model | make model (rakwa/model_records.py) | `doc/results/model.json` |
 | load sweep | `make load-sweep` | `doc/results/load-sweep.csv` |
-| layout | `make layout` | `build/layout/core.gds` |
+| layout | `make layout` | `build/layout/rakwa.gds` |
 
 The sign-off run's verdict was OPEN.
 Its checks that did not pass are faults (open).

@@ -57,14 +57,14 @@ ron is a small-signal value at vcm (0.35 V). The routes of the transistors are n
 
 ## Agreement
 
-The figures below come from `make model` (the model bench at every corner, with the core from its extracted layout and the other blocks from their schematics), recorded in `doc/results/model.md`, with en high and side low.
+The figures below come from `make model` (the model bench at every corner, with every drawn leaf from its own extracted layout), recorded in `doc/results/model.md`, with en high and side low.
 
-| Corner | All codes | Trimmed code (code) | 0.5 to 2 MHz, trimmed code | Least unity gain | ron |
-|---|---|---|---|---|---|
-| tt, 27 C | 0.022 deg | 0.012 deg (13) | 0.16 deg | 24.7 MHz | 12.6 ohm |
-| ss, -40 C | 0.024 deg | 0.014 deg (2) | 0.13 deg | 28.8 MHz | 28.9 ohm |
-| ff, 85 C | 0.012 deg | 0.009 deg (27) | 0.23 deg | 22.3 MHz | 9.4 ohm |
+| Corner | All codes | Trimmed code (code) | 0.5 to 2 MHz, trimmed code | Least unity gain |
+|---|---|---|---|---|
+| tt, 27 C | 0.024 deg | 0.008 deg (13) | 0.19 deg | 23.6 MHz |
+| ss, -40 C | 0.024 deg | 0.003 deg (2) | 0.14 deg | 28.2 MHz |
+| ff, 85 C | 0.024 deg | 0.012 deg (28) | 0.26 deg | 21.0 MHz |
 
 No bench compares the model with the transistors at side high.
 
-At the trimmed code the model's gain error differs from the transistors' by up to 0.1 % (-0.099 against -0.019 % at tt), which is below the mismatch sigma of 0.16 % in `doc/results/mismatch.md`.
+At the trimmed code the model's gain error differs from the transistors' by up to 0.21 % (-0.651 against -0.443 % at ff, and -0.189 against -0.040 % at tt), which is close to the mismatch sigma of 0.16 % in `doc/results/mismatch.md`.
