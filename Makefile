@@ -4,7 +4,10 @@ CORNER ?= tt
 SAMPLES ?= 200
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes its preprocessed modules to the temporary folder and
+# deletes them, so KLayout runs of two copies at once (planted faults) get their own.
+KLAYOUT_TMP := $(CURDIR)/build/tmp
+KLAYOUT := mkdir -p $(KLAYOUT_TMP) && TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
