@@ -90,7 +90,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - DR16
      - On the whole drawn block a long top-level wire on ap_inn could take the gain match past 1 % while macro_irr_trimmed still reads about 48 dB.
      - medium
-     - signoff/macro.toml holds, as the project's own rows on the whole extracted block, the trim bench's phase, flatness and gain error within 0.6 % at each corner. ap_inn is one straight 14 um riser from the core into the networks, 0.9 fF of top-level wire in the whole extraction. The gain error there is -0.02 % at tt, +0.44 % at ss and -0.42 % at ff, so Cn was left at its size.
+     - signoff/macro.toml holds, as the project's own rows on the whole extracted block, the trim bench's phase, flatness and gain error within 0.6 % at each corner. ap_inn is one straight riser of about 15 um from the core into the networks, 0.9 fF of top-level wire in the whole extraction. The gain error there is -0.02 % at tt, +0.44 % at ss and -0.42 % at ff, so Cn was left at its size.
      - `signoff run signoff/macro.toml` (macro_gain_error at tt, ss and ff), and the planted layout fault ap_inn_long_route (ap_inn out along the channel on Metal2 and back, about 300 um), which that row catches.
    * - DR17
      - A Tian probe at the summer cell's out port would sit outside its loop once the summer is drawn.

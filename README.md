@@ -44,7 +44,7 @@ The figures below come from `signoff run signoff/rakwa.toml` (rows over samples,
 | Row | Limit | Figure | Where | Netlist |
 |---|---|---|---|---|
 | I/Q phase after trim, 27 C | 88.5 to 91.5 deg | 90.24 to 90.72 deg | 90.72 at ss, 90.24 at ff | extracted leaves |
-| I/Q phase after trim, 27 C, core configuration | 88.5 to 91.5 deg | 89.62 to 90.22 deg | `signoff run signoff/core.toml` | extracted core, other blocks from their schematics without wire loads |
+| I/Q phase after trim, 27 C, core configuration | 88.5 to 91.5 deg | 89.62 to 90.22 deg | `signoff run signoff/core.toml` | extracted core, other blocks from their schematics, top wires from design/top_wires.sp |
 | Path gain mismatch, mean and 3 sigma | -1 to 1 % | -0.56 to +0.43 % | tt, 30 mismatch samples | extracted leaves |
 | Image rejection after trim, 27 C | at least 35 dB | 47.1 dB | ss | extracted leaves |
 | Image rejection, -40 to 85 C, code from 27 C | at least 30 dB | 40.6 dB | ss at -40 C | extracted leaves |

@@ -18,9 +18,9 @@ The block is 219.5 by 257.85 um (56,598 um2, the rakwa.area_um2 figure of `signo
 | side select | `layout/side_select.py` | 16.70, 184.35 | 18.30 by 26.39 |
 | bias tree | `layout/bias_tree.py` | 7.18, 213.85 | 27.82 by 22.00 |
 
-The core sits at the bottom with its bank's trim pads on the south edge. The summer fills the empty lower right corner of the core's bounding box, below R1's in_i wire and beside R1, and reaches past the core's east edge to the output pin. The feedback networks lie above the core, placed so that their ap_inn pad is straight above the core's ap_inn port, and their other pads are within 3.2 um of the core's ports below them. A channel of nine Metal3 tracks runs between the core and the networks, with Metal4 risers from the ports. The side select is placed next to the networks' inputs on the west, and the bias tree above it.
+The core sits at the bottom with its bank's trim pads on the south edge. The summer fills the empty lower right corner of the core's bounding box, below R1's in_i wire and beside R1, and reaches past the core's east edge to the output pin. The feedback networks lie above the core, placed so that their ap_inn pad is straight above the core's ap_inn port, and their other pads are within 4.1 um of the core's ports below them. A channel of nine Metal3 tracks runs between the core and the networks, with Metal4 risers from the ports. The side select is placed next to the networks' inputs on the west, and the bias tree above it.
 
-ap_inn is one Metal4 riser of 14 um from the core into the networks, since each fF on it costs about 0.031% of the all-pass gain. The whole extraction puts 0.9 fF of top-level wire on ap_inn and 1.2 fF on buf_inn. ap_in, which the 1 kohm source drives, goes to the networks from the side select and round the east side of the core to R1's end, 21 fF in all. The summer's amplifier output is its own port, joined to out by one Metal3 wire in the top cell.
+ap_inn is one Metal4 riser of about 15 um from the core into the networks, since each fF on it costs about 0.031% of the all-pass gain. The whole extraction puts 0.9 fF of top-level wire on ap_inn and 1.2 fF on buf_inn. ap_in, which the 1 kohm source drives, goes to the networks from the side select and round the east side of the core to R1's end, 21 fF in all. The summer's amplifier output is its own port, joined to out by one Metal3 wire in the top cell.
 
 vss and vdd run as two TopMetal1 rings (2 um wide, vss outside) with a pin on every side. The core's Metal3 rails run out to the rings on both sides, and every other leaf's supply pads reach the nearest ring. Signal pins pass under the rings on Metal3 or Metal4. Nothing is routed over a MIM on Metal5 or TopMetal1.
 
