@@ -5,10 +5,12 @@ Rakwa side-select route resistance
 * hold ap_in and buf_in. The real part of a meter's current is the conductance of
 * the route from the driven pin to that node.
 
-* SUPPLY AND SIDE PIN
+* SUPPLY, EN AND SIDE PINS
 vdd vdd 0 dc {vdd}
+ven en 0 dc {vdd}
 vside side_src 0 dc 0
 rside side_src side 1k
+vtrim trim 0 dc 0
 
 * PINS AND METERS
 vpin_i in_i 0 dc 0.27 ac 0
@@ -16,7 +18,9 @@ vpin_q in_q 0 dc 0.27 ac 0
 vmeter_ap ap_in 0 dc 0.27
 vmeter_buf buf_in 0 dc 0.27
 
-xdut in_i in_q ap_in buf_in side vdd 0 side_select
+* The control leaf drives the routes' gates, as in the top level.
+xctl en side trim trim trim trim trim enable enable_b side_hi side_lo bit0 bit1 bit2 bit3 bit4 vdd 0 control
+xdut in_i in_q ap_in buf_in side_hi side_lo 0 side_select
 
 .control
 * Vectors belong to the plot of each analysis, so running figures are kept as variables.
@@ -38,8 +42,8 @@ foreach level 0.27 0.43
       alter vside dc = $supply_v
     end
     op
-    * A wrong operating point would measure the wrong routes, so the inverter is held.
-    let sideb_v = v(xdut.sideb)
+    * A wrong operating point would measure the wrong routes, so the gate levels are held.
+    let sideb_v = v(side_lo)
     if ($side = 0) & (sideb_v < 0.9 * $supply_v)
       echo "error: side low leaves sideb at $&sideb_v V"
       quit 1

@@ -42,13 +42,15 @@ vside side 0 dc 0
 * THE CIRCUIT, AS IN THE TOP LEVEL
 * Each loop is opened at a leaf's port: the core's op-amp outputs, and the summer's
 * amplifier output, which the top cell joins to out by one wire.
-xside in_i in_q ap_in buf_in side vdd 0 side_select
-xbias ibias bias_ap bias_buf bias_sum en vdd 0 bias_tree
-xcore ap_in ap_inn ap_amp buf_inn buf_amp vcm trim0 trim1 trim2 trim3 trim4 bias_ap bias_buf en vdd 0 core
+xctl en side trim0 trim1 trim2 trim3 trim4 enable enable_b side_hi side_lo bit0 bit1 bit2 bit3 bit4 vdd 0 control
+xside in_i in_q ap_in buf_in side_hi side_lo 0 side_select
+xbias ibias bias_ap bias_buf bias_sum enable enable_b 0 bias_tree
+xcore ap_in ap_inn ap_amp buf_inn buf_amp vcm bit0 bit1 bit2 bit3 bit4 bias_ap bias_buf enable vdd 0 core
 xfb ap_in buf_in ap_inn ap_out buf_inn buf_out 0 feedback
-xsum ap_out buf_out vcm out sum_amp bias_sum en vdd 0 summer
+xsum ap_out buf_out vcm out sum_amp bias_sum enable vdd 0 summer
 .include ../design/top_wires.sp
-xwires ap_in buf_in ap_inn ap_out buf_inn buf_out bias_ap bias_buf bias_sum en vcm out 0 top_wires
+xwires ap_in buf_in ap_inn ap_out buf_inn buf_out bias_ap bias_buf bias_sum enable enable_b side_hi side_lo
++ bit0 bit1 bit2 bit3 bit4 vcm out 0 top_wires
 
 * PROBES AT THE THREE AMPLIFIER OUTPUTS
 vprobe_ap ap_out ap_amp dc 0 ac 0

@@ -52,7 +52,7 @@ rside side_src side 1k
 .include ../design/rakwa.sp
 .include ../design/top_wires.sp
 xdut in_i in_q vcm ibias trim0 trim1 trim2 trim3 trim4 en side out vdd 0 rakwa
-xwires xdut.ap_in xdut.buf_in xdut.ap_inn xdut.ap_out xdut.buf_inn xdut.buf_out xdut.bias_ap xdut.bias_buf xdut.bias_sum en vcm out 0 top_wires
+xwires xdut.ap_in xdut.buf_in xdut.ap_inn xdut.ap_out xdut.buf_inn xdut.buf_out xdut.bias_ap xdut.bias_buf xdut.bias_sum xdut.enable xdut.enable_b xdut.side_hi xdut.side_lo xdut.bit0 xdut.bit1 xdut.bit2 xdut.bit3 xdut.bit4 vcm out 0 top_wires
 
 * NEXT STAGE ON THE OUTPUT
 cload out 0 2p
@@ -61,9 +61,23 @@ rload out vcm 100k
 .control
 set wr_vecnames
 set wr_singlescale
-save out en vdd#branch
+save out en vdd#branch ven#branch vtrim0#branch
 * The whole-cycle amplitudes need a fine grid, so the step is held at 5 ns.
 tran 5n 36u 0 5n
+
+* PIN CURRENTS, EN AND TRIM0 DRIVEN HIGH
+let en_pin = 0
+let trim_pin = 0
+meas tran en_pin avg i(ven) from=30u to=36u
+meas tran trim_pin avg i(vtrim0) from=30u to=36u
+let en_pin_ua = -1e6 * en_pin
+let trim_pin_na = -1e9 * trim_pin
+if en_pin_ua < 0.1
+  echo "error: en draws $&en_pin_ua uA while driven high, so its pull-down is open"
+  quit 1
+end
+echo "en_pin_ua = $&en_pin_ua"
+echo "trim_pin_na = $&trim_pin_na"
 
 * OFF STATE BEFORE EN RISES
 let idd_before = 1

@@ -1,9 +1,4 @@
-.subckt bias_tree ibias bias_ap bias_buf bias_sum en vdd vss
-
-* ENABLE INVERTER
-* en is a static pin, so the inverter is long and slow for low leakage.
-XMenp enb en vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static pin, leakage only
-XMenn enb en vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static pin, leakage only
+.subckt bias_tree ibias bias_ap bias_buf bias_sum en enb vss
 
 * INPUT SWITCH AND PULL-DOWN
 * With en low the pin is opened, so the bias generator drives an open pin and stops

@@ -1,9 +1,4 @@
-.subckt side_select in_i in_q ap_in buf_in side vdd vss
-
-* SIDE INVERTER
-* side is a static pin, so the inverter is long and slow for low leakage.
-xmsidep sideb side vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static pin, leakage only
-xmsiden sideb side vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static pin, leakage only
+.subckt side_select in_i in_q ap_in buf_in side sideb vss
 
 * ROUTES
 * Every route has one switch of the same size, so both paths see the same on-resistance.

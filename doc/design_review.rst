@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. The first landing (schematic, every block built) was reviewed the same way, with the netlists read against the kit's extraction rules and the corners rerun at a few crossings, and so was the plan change that adds power-down, image-side select and the whole drawn block. The faults that they could show, and what was done about each, are below (DR9 onward from the first landing, DR14 onward from the plan change). No limit of the specification was eased.
+The plan was reviewed before design work by reviewers who had no part in it. The first landing (schematic, every block built) was reviewed the same way, with the netlists read against the kit's extraction rules and the corners rerun at a few crossings, and so was the plan change that adds power-down, image-side select and the whole drawn block. The faults that they could show, and what was done about each, are below (DR9 onward from the first landing, DR14 onward from the plan change, DR22 onward from the plan's sections on control pins and the wide mode). DR25, DR26 and DR28 belong to the wide mode, which is not built yet, and stand in signoff/pending. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,23 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - low
      - The datasheet states the largest load capacitance that keeps 60 degrees at every corner and temperature.
      - make load-sweep, recorded in doc/results/load-sweep.csv.
+   * - DR22
+     - With every trim pin at vdd/2 the bank's switch stacks, driven straight from the pins, conduct from vdd to vss: 314 uA at tt and 630 uA at ff with en high, and 127 uA at tt and 435 uA at ff with en low. No CMOS pin has a defined state when open.
+     - high
+     - A control leaf (design/control.sp) takes every CMOS pin. en has a pull-down of about 1 Mohm of rhigh, so an open en powers the IP down. Every other pin enters a NAND with enable whose NMOS stack holds enable's device in series, with an inverter behind it, so the blocks see rail levels and no pin level draws current in power-down. The inverters of the bias tree and the side select moved into the leaf.
+     - The pins bench (benches/pins.sp) at every corner on the extracted leaves, with rows pins_midrail_off, pins_midrail_on and en_open, and the planted fault trim_gate_without_en, which pins_midrail_off catches.
+   * - DR23
+     - With en low the output still carries a few millivolts of the 1 MHz tones through the passive networks, and the datasheet does not say so.
+     - low
+     - The wake bench's post script measures the 1 MHz amplitude at out over the off window, from 5 us after en falls until it rises, and the datasheet states it at each corner.
+     - off_feedthrough_mv of the wake bench at every corner in `signoff run signoff/rakwa.toml`, in the datasheet's power-down table.
+   * - DR24
+     - The datasheet's transistor curve of image rejection against frequency has points every 125 kHz joined by straight lines, which draws a triangle at 1 MHz and hides the 26 dB at 0.9 and 1.1 MHz.
+     - low
+     - The trim bench's second run adds AC runs of both paths at the picked code and 27 C from 0.75 to 1.35 MHz in 25 kHz steps, and the curve takes those points with the search's points outside that band.
+     - The datasheet's curve from the sign-off run's trim bench at tt, and the datasheet test with a band run of 25 points.
+   * - DR27
+     - With control gates at the landed inverters' 0.5/1 um and the banks' off stacks, the off current at ff and 85 C comes within a few nanoamps of 200 nA.
+     - medium
+     - Every control gate is 0.3/0.5 um and the en pull-down holds no gate tied to vdd. The off budget per gate is kept from a kit run in doc/notes/control-off-budget.md (2.9 nA a pin gate, 5.1 nA with its pin at vdd/2, 6.7 nA for the en buffer, at ff and 85 C).
+     - idd_off and pins_midrail_off at every corner in `signoff run signoff/rakwa.toml`.

@@ -23,19 +23,17 @@ TOP = ROW_Y + HEIGHT
 TAP_Y = TOP + 0.6
 TAP_LENGTH = 0.6
 
-# SWITCHES AND ENABLE INVERTER
+# SWITCHES
 LOGIC_Y = 16.3
 SWITCH_X = 11.5              # XMsw, its mirror strip over the diode
 PULL_X = 9.6                 # XMoff
-INVERTER_X = 5.0
-PMOS_Y = 18.0
-WELL_TAP_Y = 19.4            # keeps nBuLay 0.5 um from the PMOS (NBL.f)
 GATE_REACH = 0.53            # gate contact beyond the active edge
 
 WIRE = 0.24
 PIN_WIRE = 0.3
 PAD_WIDTH, PAD_DEPTH = 0.7, 0.8
 NORTH = 22.0
+ENB_X = 4.75                 # south pad, 1.6 um clear of en and bias_ap
 
 
 def slot_x(index):
@@ -123,46 +121,24 @@ def draw(drawing, labels=False):
     drawing.via(cell, pull_gate, enb_y, "GatPoly", "Metal1")
     enb_x = PULL_X + 0.2
     drawing.segment(cell, "Metal1", enb_x, enb_y, pull_gate, enb_y, 0.16)
-    drawing.via(cell, enb_x, enb_y, "Metal1", "Metal2")
-
-    # ENABLE INVERTER
-    # NMOS below, PMOS above, one poly gate between them; strip 0 to the rails, strip 1 is enb.
-    drawing.place(cell, drawing.device("nmos", w="0.5u", l="1u", ng=1), INVERTER_X, LOGIC_Y)
-    drawing.place(cell, drawing.device("pmos", w="0.5u", l="1u", ng=1), INVERTER_X, PMOS_Y)
-    rail, output, gate = INVERTER_X + 0.15, INVERTER_X + 1.53, INVERTER_X + 0.84
-    drawing.box(cell, "GatPoly", INVERTER_X + 0.34, LOGIC_Y + 0.5, INVERTER_X + 1.34, PMOS_Y)
-    inverter_gate_y = (LOGIC_Y + 0.5 + PMOS_Y) / 2
-    drawing.via(cell, gate, inverter_gate_y, "GatPoly", "Metal1")
-    inverter_en_x = INVERTER_X - 0.6
-    drawing.segment(cell, "Metal1", inverter_en_x, inverter_gate_y, gate, inverter_gate_y, 0.16)
-    drawing.via(cell, inverter_en_x, inverter_gate_y, "Metal1", "Metal4")
-    drawing.box(cell, "Metal1", rail - 0.08, TAP_Y + TAP_LENGTH, rail + 0.08, LOGIC_Y)
-    drawing.box(cell, "Metal1", output - 0.08, LOGIC_Y, output + 0.08, PMOS_Y + 0.5)
-    drawing.via(cell, output, enb_y, "Metal1", "Metal2")
-    drawing.segment(cell, "Metal2", output, enb_y, enb_x, enb_y, WIRE)
-
-    # well and its tap
-    tap_width = 1.68
-    drawing.place(cell, drawing.device("ntap1", w=f"{tap_width}u", l="1u"), INVERTER_X, WELL_TAP_Y)
-    drawing.box(cell, "NWell", INVERTER_X - 0.31, PMOS_Y - 0.31, INVERTER_X + 1.99, WELL_TAP_Y + 1.24)
-    drawing.box(cell, "Metal1", rail - 0.08, PMOS_Y + 0.5, rail + 0.08, WELL_TAP_Y + 0.1)
-    vdd_y = WELL_TAP_Y + 0.5
-    drawing.via(cell, INVERTER_X + tap_width / 2, vdd_y, "Metal1", "Metal3")
-    drawing.segment(cell, "Metal3", PAD_DEPTH / 2, vdd_y, INVERTER_X + tap_width / 2, vdd_y, PIN_WIRE)
+    drawing.via(cell, enb_x, enb_y, "Metal1", "Metal4")
 
     # EN
-    # One Metal4 run from the south pad over the west dummy, with branches to both gates.
+    # One Metal4 run from the south pad over the west dummy, then east to the switch gate.
     en_column = centre(0)
     drawing.segment(cell, "Metal4", en_column, PAD_DEPTH / 2, en_column, gate_y, PIN_WIRE)
     drawing.segment(cell, "Metal4", en_column, gate_y, en_x, gate_y, PIN_WIRE)
-    drawing.segment(cell, "Metal4", en_column, inverter_gate_y, inverter_en_x, inverter_gate_y, PIN_WIRE)
     pins["en"] = ("Metal4", pya.DBox(en_column - PAD_WIDTH / 2, 0, en_column + PAD_WIDTH / 2, PAD_DEPTH))
 
-    # SUPPLY PINS
+    # ENB
+    drawing.segment(cell, "Metal4", ENB_X, PAD_DEPTH / 2, ENB_X, enb_y, PIN_WIRE)
+    drawing.segment(cell, "Metal4", ENB_X, enb_y, enb_x, enb_y, PIN_WIRE)
+    pins["enb"] = ("Metal4", pya.DBox(ENB_X - PAD_WIDTH / 2, 0, ENB_X + PAD_WIDTH / 2, PAD_DEPTH))
+
+    # VSS
     vss_y = (SOURCE_Y + TAP_Y + TAP_LENGTH) / 2
     drawing.via(cell, PAD_DEPTH / 2 + 0.2, vss_y, "Metal1", "Metal3")
     pins["vss"] = ("Metal3", pya.DBox(0, vss_y - PAD_WIDTH / 2, PAD_DEPTH, vss_y + PAD_WIDTH / 2))
-    pins["vdd"] = ("Metal3", pya.DBox(0, vdd_y - PAD_WIDTH / 2, PAD_DEPTH, vdd_y + PAD_WIDTH / 2))
 
     drawing.pads(cell, pins, labels)
     return cell, pins

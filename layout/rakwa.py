@@ -6,6 +6,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pya
 
 import bias_tree
+import control
 import core
 import feedback
 import lef
@@ -26,22 +27,27 @@ FEEDBACK_Y = 171.0
 COLUMN_EAST = -7.3          # east edge of the side select and the bias tree
 SIDE_Y = 173.0
 BIAS_Y = 202.5
+CONTROL_EAST = -9.5         # the control leaf, west of the core above the south pins
+CONTROL_Y = -3.5
 
 # Tracks of the channel, bottom first (Metal3, each at its own height)
-TRACKS = ["bias_ap", "en", "bias_buf", "bias_sum", "ap_in", "ap_out", "vcm", "buf_out", "side"]
+TRACKS = ["bias_ap", "enable", "bias_buf", "bias_sum", "ap_in", "ap_out", "vcm", "buf_out"]
 
 # Risers (Metal4) that are not at a leaf's pin
 AP_IN_WEST = -5.0           # between the side select and the feedback networks
 BUF_IN_WEST = -6.4
 AP_IN_EAST = 146.5          # down the east side of the core to its in_i port
-SIDE_WEST = -34.2           # down the west side of the core to the side pin
 BIAS_BUF_WEST = -29.5
 BIAS_SUM_WEST = -31.0
 BIAS_JOGS = {"bias_buf": 201.3, "bias_sum": 200.3}
 VCM_NORTH = 168.0
 BUF_INN_JOG = 170.2
 FEEDBACK_VSS = 170.4        # Metal2 from the networks' substrate ties to the ring
-SIDE_VDD = 171.8
+
+# Control lines: Metal3 jogs above the control leaf to their Metal4 risers, and the trim
+# bits' Metal4 runs below the core to its trim ports
+CONTROL_JOGS = {"enable_b": 1.5, "enable": 2.5, "side_hi": 3.5, "side_lo": 4.5}
+BIT_RUNS = [-4.9, -5.7, -6.5, -7.3, -8.1]
 
 # RING
 # vss outside, vdd inside, on TopMetal1 with a pin on every side. Signals leave
@@ -144,6 +150,8 @@ def draw(drawing):
     side_pins = top.place("side_select", side_select.draw, COLUMN_EAST - side_cell.dbbox().width(), SIDE_Y)
     bias_cell, _ = drawing.block("bias_tree", bias_tree.draw)
     bias_pins = top.place("bias_tree", bias_tree.draw, COLUMN_EAST - bias_cell.dbbox().width(), BIAS_Y)
+    control_cell, _ = drawing.block("control", control.draw)
+    control_pins = top.place("control", control.draw, CONTROL_EAST - control_cell.dbbox().width(), CONTROL_Y)
 
     def core_port(name):
         _, x, y = core_pins[name]
@@ -164,7 +172,7 @@ def draw(drawing):
 
     # CORE PORTS UP TO THEIR TRACKS
     for name, net in (("ap_out", "ap_out"), ("buf_out", "buf_out"), ("vcm", "vcm"), ("bias_ap", "bias_ap"),
-                      ("bias_buf", "bias_buf"), ("en", "en")):
+                      ("bias_buf", "bias_buf"), ("en", "enable")):
         x, y = core_port(name)
         top.riser(x, y, track(net), bottom_via=False)
 
@@ -174,12 +182,13 @@ def draw(drawing):
         top.riser(pin.x, track(net), fb_pins[net][1].bottom + 0.4, top_via=False)
 
     # SUMMER INPUTS DOWN THE EAST SIDE
-    for net in ("ap_out", "buf_out", "vcm", "bias_sum", "en"):
-        pin = centre(sum_pins[net])
-        top.riser(pin.x, sum_pins[net][1].top - 0.4, track(net), bottom_via=False)
+    for port, net in (("ap_out", "ap_out"), ("buf_out", "buf_out"), ("vcm", "vcm"), ("bias_sum", "bias_sum"),
+                      ("en", "enable")):
+        pin = centre(sum_pins[port])
+        top.riser(pin.x, sum_pins[port][1].top - 0.4, track(net), bottom_via=False)
 
     # BIAS TREE OUTPUTS DOWN THE WEST SIDE
-    # bias_ap and en drop straight past the side select; bias_buf and bias_sum first jog west.
+    # bias_ap drops straight past the side select; bias_buf and bias_sum first jog west.
     x = centre(bias_pins["bias_ap"]).x
     top.riser(x, track("bias_ap"), bias_pins["bias_ap"][1].top - 0.4, top_via=False)
     for net, west in (("bias_buf", BIAS_BUF_WEST), ("bias_sum", BIAS_SUM_WEST)):
@@ -188,22 +197,32 @@ def draw(drawing):
         top.riser(pin.x, jog, bias_pins[net][1].top - 0.4, top_via=False)
         top.wire("Metal3", west, jog, pin.x, jog)
         top.riser(west, track(net), jog)
-    en_x = centre(bias_pins["en"]).x
-    top.wire("Metal4", en_x, OUTLINE.bottom + PAD[1], en_x, bias_pins["en"][1].top - 0.4)
-    top.via(en_x, track("en"), "Metal3", "Metal4")
-    top.pin("en", "Metal4", en_x, OUTLINE.bottom + PAD[1], "south")
+
+    # CONTROL LINES UP THE WEST SIDE
+    # enable and enable_b rise west of the side select to the bias tree, enable with a via
+    # to its channel track; side_hi and side_lo rise to the side select's gate pads.
+    control_top = control_pins["enable"][1].top - 0.4
+    targets = {"enable": bias_pins["en"], "enable_b": bias_pins["enb"],
+               "side_hi": side_pins["side"], "side_lo": side_pins["sideb"]}
+    for net, (_, box) in targets.items():
+        start = centre(control_pins[net])
+        jog = control_top + CONTROL_JOGS[net]
+        top.riser(start.x, control_top, jog, bottom_via=False)
+        top.wire("Metal3", start.x, jog, box.center().x, jog)
+        top.riser(box.center().x, jog, box.top - 0.4, top_via=False)
+    enable_x = bias_pins["en"][1].center().x
+    top.via(enable_x, track("enable"), "Metal3", "Metal4")
 
     # CHANNEL TRACKS
     spans = {
         "bias_ap": (centre(bias_pins["bias_ap"]).x, core_port("bias_ap")[0]),
-        "en": (en_x, centre(sum_pins["en"]).x),
+        "enable": (enable_x, centre(sum_pins["en"]).x),
         "bias_buf": (BIAS_BUF_WEST, core_port("bias_buf")[0]),
         "bias_sum": (BIAS_SUM_WEST, centre(sum_pins["bias_sum"]).x),
         "ap_in": (AP_IN_WEST, AP_IN_EAST),
         "ap_out": (centre(fb_pins["ap_out"]).x, centre(sum_pins["ap_out"]).x),
         "vcm": (core_port("vcm")[0], VCM_NORTH),
         "buf_out": (core_port("buf_out")[0], centre(sum_pins["buf_out"]).x),
-        "side": (SIDE_WEST, centre(side_pins["side"]).x),
     }
     for net, (west, east) in spans.items():
         top.wire("Metal3", min(west, east), track(net), max(west, east), track(net))
@@ -226,12 +245,6 @@ def draw(drawing):
     top.riser(BUF_IN_WEST, start.y, network.y)
     top.wire("Metal3", BUF_IN_WEST, network.y, fb_pins["in_q"][1].left + 0.4, network.y)
 
-    # SIDE, FROM THE SOUTH EDGE UP THE WEST SIDE
-    pin = centre(side_pins["side"])
-    top.riser(pin.x, track("side"), side_pins["side"][1].bottom + 0.4, top_via=False)
-    top.riser(SIDE_WEST, OUTLINE.bottom + PAD[1], track("side"), bottom_via=False)
-    top.pin("side", "Metal4", SIDE_WEST, OUTLINE.bottom + PAD[1], "south")
-
     # VCM, UP THE EAST SIDE OF THE NETWORKS TO THE NORTH EDGE
     top.riser(VCM_NORTH, track("vcm"), OUTLINE.top - PAD[1], top_via=False)
     top.pin("vcm", "Metal4", VCM_NORTH, OUTLINE.top - PAD[1], "north")
@@ -242,10 +255,19 @@ def draw(drawing):
         top.pin(name, "Metal3", side_pins[name][1].left + 0.4, pin.y, "west")
     pin = centre(bias_pins["ibias"])
     top.pin("ibias", "Metal3", pin.x, bias_pins["ibias"][1].bottom + 0.4, "north")
-    for bit in range(5):
-        name = f"trim{bit}"
-        _, x, y = core_pins[name]
-        top.pin(name, "Metal3", x, y, "south")
+    for name in ("en", "side", "trim0", "trim1", "trim2", "trim3", "trim4"):
+        pin = centre(control_pins[name])
+        top.pin(name, "Metal3", pin.x, control_pins[name][1].bottom + 0.4, "south")
+
+    # TRIM BITS, FROM THE CONTROL LEAF UNDER THE CORE TO ITS TRIM PORTS
+    for bit, run in enumerate(BIT_RUNS):
+        start = centre(control_pins[f"bit{bit}"])
+        _, x, y = core_pins[f"trim{bit}"]
+        top.wire("Metal3", start.x, control_pins[f"bit{bit}"][1].bottom + 0.4, start.x, run)
+        top.wire("Metal4", start.x, run, x, run)
+        top.wire("Metal3", x, run, x, y)
+        for end in (start.x, x):
+            top.via(end, run, "Metal3", "Metal4")
 
     # SUMMER OUTPUT: amp joins out by one wire, and out leaves on the east edge
     amp, out = sum_pins["amp"][1], sum_pins["out"][1]
@@ -267,14 +289,13 @@ def draw(drawing):
     for net in ("vdd", "vss"):
         pin = centre(sum_pins[net])
         to_ring(net, "Metal3", sum_pins[net][1].right - 0.4, pin.y, "east")
+    pin = centre(bias_pins["vss"])
+    to_ring("vss", "Metal3", bias_pins["vss"][1].left + 0.4, pin.y, "west")
     for net in ("vdd", "vss"):
-        pin = centre(bias_pins[net])
-        to_ring(net, "Metal3", bias_pins[net][1].left + 0.4, pin.y, "west")
+        pin = centre(control_pins[net])
+        to_ring(net, "Metal3", control_pins[net][1].left + 0.4, pin.y, "west")
 
-    # side select and networks: vdd on Metal3, vss on Metal2 below them
-    pin = centre(side_pins["vdd"])
-    top.wire("Metal3", pin.x, side_pins["vdd"][1].top - 0.4, pin.x, SIDE_VDD)
-    to_ring("vdd", "Metal3", pin.x, SIDE_VDD, "west")
+    # side select and networks: vss on Metal2 below them
     for pins in (side_pins, fb_pins):
         pin = centre(pins["vss"])
         y = pins["vss"][1].bottom + 0.4

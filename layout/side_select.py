@@ -33,17 +33,13 @@ COMB_X = 17.4                # joins the output tracks of a row
 EAST = 18.3
 SIDEB_X = WEST_X + DEVICE + 0.8
 SIDE_X = SIDEB_X + 0.8
+SIDEB_PAD_X = SIDE_X - 2.3   # 1.6 um clear of the side pad
+SIDEB_JOG = 1.6
 
 # SUBSTRATE TAPS
 TAP_LENGTH = 0.6
 TAP_WEST, TAP_EAST = 2.4, 16.9
 VSS_X = 16.75                # Metal1 from the bottom tap row to the top one
-
-# SIDE INVERTER
-INVERTER_Y = 1.6
-NMOS_X, PMOS_X = 6.0, 8.6
-WELL_TAP_X = 11.1            # nBuLay 0.5 um from the PMOS and the tap row (NBL.f)
-GATE_REACH = 0.53
 
 PIN_WIRE = 0.3
 PAD_WIDTH, PAD_DEPTH = 0.7, 0.8
@@ -131,47 +127,21 @@ def draw(drawing, labels=False):
         drawing.place(cell, tap, TAP_WEST, y)
     drawing.box(cell, "Metal1", VSS_X - 0.15, low_tap + 0.1, VSS_X + 0.15, high_tap + TAP_LENGTH - 0.1)
 
-    # SIDE INVERTER
-    # NMOS strip 0 to vss, PMOS strip 1 to vdd, the inner strips are sideb.
-    small = {kind: drawing.device(kind, w="0.5u", l="1u", ng=1) for kind in ("nmos", "pmos")}
-    drawing.place(cell, small["nmos"], NMOS_X, INVERTER_Y)
-    drawing.place(cell, small["pmos"], PMOS_X, INVERTER_Y)
-    gate_y = INVERTER_Y - GATE_REACH
-    for x in (NMOS_X, PMOS_X):
-        drawing.box(cell, "GatPoly", x + 0.34, gate_y, x + 1.34, INVERTER_Y)
-        drawing.via(cell, x + 0.84, gate_y, "GatPoly", "Metal1")
-    drawing.segment(cell, "Metal1", NMOS_X + 0.84, gate_y, SIDE_X, gate_y, 0.2)
-    drawing.via(cell, SIDE_X, gate_y, "Metal1", "Metal4")
-
-    top = INVERTER_Y + 0.5
-    drawing.box(cell, "Metal1", NMOS_X + 0.07, top, NMOS_X + 0.23, low_tap + TAP_LENGTH / 2)
-    sideb_y = top + 0.25
-    drawing.box(cell, "Metal1", NMOS_X + 1.45, top, NMOS_X + 1.61, sideb_y + 0.1)
-    drawing.box(cell, "Metal1", PMOS_X + 0.07, top, PMOS_X + 0.23, sideb_y + 0.1)
-    drawing.segment(cell, "Metal1", NMOS_X + 1.53, sideb_y, SIDEB_X, sideb_y, 0.2)
-    drawing.via(cell, SIDEB_X, sideb_y, "Metal1", "Metal4")
-
-    # well and its tap
-    well_tap_y = INVERTER_Y - 0.7
-    drawing.place(cell, drawing.device("ntap1", w="1u", l="1u"), WELL_TAP_X, well_tap_y)
-    drawing.box(cell, "NWell", PMOS_X - 0.31, well_tap_y - 0.24, WELL_TAP_X + 1.24, INVERTER_Y + 0.81)
-    drawing.box(cell, "Metal1", PMOS_X + 1.45, INVERTER_Y + 0.05, WELL_TAP_X + 0.3, INVERTER_Y + 0.35)
-    vdd_x = WELL_TAP_X + 0.5
-    drawing.via(cell, vdd_x, well_tap_y + 0.5, "Metal1", "Metal3")
-    drawing.segment(cell, "Metal3", vdd_x, PAD_DEPTH / 2, vdd_x, well_tap_y + 0.5, PIN_WIRE)
-
     # SIDE AND SIDEB COLUMNS
-    # Both run on past the top row, so each row's tracks cross the same Metal4.
+    # Both run on past the top row, so each row's tracks cross the same Metal4. sideb jogs
+    # west below the bottom tap row to its own pad.
     stub = TOP_Y + FINGER + 0.4
     drawing.segment(cell, "Metal4", SIDE_X, PAD_DEPTH / 2, SIDE_X, stub, PIN_WIRE)
-    drawing.segment(cell, "Metal4", SIDEB_X, sideb_y, SIDEB_X, stub, PIN_WIRE)
+    drawing.segment(cell, "Metal4", SIDEB_X, SIDEB_JOG, SIDEB_X, stub, PIN_WIRE)
+    drawing.segment(cell, "Metal4", SIDEB_PAD_X, SIDEB_JOG, SIDEB_X, SIDEB_JOG, PIN_WIRE)
+    drawing.segment(cell, "Metal4", SIDEB_PAD_X, PAD_DEPTH / 2, SIDEB_PAD_X, SIDEB_JOG, PIN_WIRE)
     pins["side"] = ("Metal4", pya.DBox(SIDE_X - PAD_WIDTH / 2, 0, SIDE_X + PAD_WIDTH / 2, PAD_DEPTH))
+    pins["sideb"] = ("Metal4", pya.DBox(SIDEB_PAD_X - PAD_WIDTH / 2, 0, SIDEB_PAD_X + PAD_WIDTH / 2, PAD_DEPTH))
 
-    # SUPPLY PINS
+    # VSS
     drawing.via(cell, VSS_PAD_X, low_tap + TAP_LENGTH / 2, "Metal1", "Metal3")
     drawing.segment(cell, "Metal3", VSS_PAD_X, PAD_DEPTH / 2, VSS_PAD_X, low_tap + TAP_LENGTH / 2, PIN_WIRE)
     pins["vss"] = ("Metal3", pya.DBox(VSS_PAD_X - PAD_WIDTH / 2, 0, VSS_PAD_X + PAD_WIDTH / 2, PAD_DEPTH))
-    pins["vdd"] = ("Metal3", pya.DBox(vdd_x - PAD_WIDTH / 2, 0, vdd_x + PAD_WIDTH / 2, PAD_DEPTH))
 
     drawing.pads(cell, pins, labels)
     return cell, pins

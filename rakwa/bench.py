@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # Blocks that a configuration may leave out of its netlist. The drawn core's own
 # configuration lists the core alone, so the bench brings the schematics around it.
-BLOCKS = ["core", "bias_tree", "opamp", "cap_bank", "feedback", "side_select", "summer"]
+BLOCKS = ["control", "core", "bias_tree", "opamp", "cap_bank", "feedback", "side_select", "summer"]
 
 # Blocks used only inside others, which a netlist needs only while a parent comes
 # from its schematic
@@ -21,7 +21,9 @@ TOP = "rakwa"
 TOP_SCHEMATIC = "design/rakwa.sp"
 TOP_WIRES = "design/top_wires.sp"
 TOP_WIRE_NETS = ["xdut.ap_in", "xdut.buf_in", "xdut.ap_inn", "xdut.ap_out", "xdut.buf_inn", "xdut.buf_out",
-                 "xdut.bias_ap", "xdut.bias_buf", "xdut.bias_sum", "en", "vcm", "out"]
+                 "xdut.bias_ap", "xdut.bias_buf", "xdut.bias_sum", "xdut.enable", "xdut.enable_b",
+                 "xdut.side_hi", "xdut.side_lo", "xdut.bit0", "xdut.bit1", "xdut.bit2", "xdut.bit3", "xdut.bit4",
+                 "vcm", "out"]
 
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
@@ -78,6 +80,12 @@ def corner_from_env(env=os.environ) -> Corner:
         if not path.exists():
             raise RuntimeError(f"{path} does not exist")
     return corner
+
+
+def mismatch_sample(corner: Corner) -> bool:
+    """Whether the run's models are the kit's mismatch or statistical sections."""
+    libraries = re.findall(r"(?im)^\.lib\s+\S+\s+(\S+)", corner.header.read_text())
+    return any(name.lower().endswith(("_mismatch", "_stat")) for name in libraries)
 
 
 def code_bits(code: int, bits: int = BITS) -> list[int]:

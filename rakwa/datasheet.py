@@ -56,7 +56,7 @@ PICTURE_SIZE = (6.0, 4.0)          # inches at 100 dpi
 SAME_DB = 0.1                      # own runs against the sign-off run at the same point
 EXTRACTED_MARK = "* core, extracted by Magic"
 EXTRACTED_CELL = re.compile(r"(?m)^\* (\S+), extracted by Magic")
-LEAVES = {"core", "feedback", "summer", "bias_tree", "side_select"}
+LEAVES = {"control", "core", "feedback", "summer", "bias_tree", "side_select"}
 
 MODEL_PARAMETERS = ["unity_gain_mhz", "a0_db", "r1_kohm", "c1_code0_pf", "c1_code31_pf", "c1_step_ff"]
 MODEL_SWEEP = ["corner", "code", "draws", "freq_hz", "mean_db", "sigma_db", "low_3sigma_db"]
@@ -64,6 +64,8 @@ NOISE_FIGURES = ["idd_ua", "resistor_ohm", "noise_1mhz_nv", "noise_uv", "resisto
 TRIM_FIGURES = ["code", "codes_below", "codes_above", "phase_deg", "irr_db", "gain_error_pct",
                 "flatness_db", "phase_untrimmed_deg", "irr_untrimmed_db"]
 CHANNEL_FIGURES = ["irr_db", "wanted_mv", "offset_mv", "idd_ua", "code"]
+WAKE_FIGURES = ["wake_us", "off_feedthrough_mv"]
+PIN_FIGURES = ["en_pin_ua", "trim_pin_na"]
 LOAD_HEADER = ["load_pf", "corner", "temp_c", "pm_allpass_deg", "pm_buffer_deg", "pm_summer_deg"]
 LOAD_MARGINS = {"pm_allpass_deg": "pm_allpass", "pm_buffer_deg": "pm_buffer", "pm_summer_deg": "pm_summer"}
 
@@ -620,6 +622,9 @@ class SignoffFigures:
                                             CHANNEL_FIGURES) for corner in CORNERS}
         self.codes = {corner: read_codes(run_folder(runs, "trim", f"{corner} temp=27") / "codes.csv")
                       for corner in CORNERS}
+        self.wake = {corner: {**log_figures(run_folder(runs, "wake", corner) / "post.log", WAKE_FIGURES),
+                              **log_figures(run_folder(runs, "wake", corner) / "run.log", PIN_FIGURES)}
+                     for corner in CORNERS}
         folders = sample_folders(runs, "trim")
         if not folders:
             raise DatasheetError(f"{runs}/spec/trim has no mismatch samples")
@@ -816,6 +821,23 @@ def power_down_rows(signoff: SignoffFigures) -> list[Row]:
     ]
 
 
+def pin_rows(signoff: SignoffFigures) -> list[Row]:
+    feedthrough = {corner: signoff.wake[corner]["off_feedthrough_mv"] for corner in CORNERS}
+    return [
+        corner_row("Tone at out, powered down", f"en low, {bench.TONE_V * 1e3:g} mV wanted and image tones on "
+                   "in_i and in_q as in the wake-up run, 1 MHz amplitude over the off window, corner temperature",
+                   "mV", 2, feedthrough, "", signoff.netlist("wake", CORNERS), "sign-off"),
+        signoff.spec_row("pins_midrail_off", "Supply current from vdd, powered down, pins at mid-rail",
+                         "en low, trim0 to trim4 and side at vdd/2, corner temperature", 1, "pins", typical="tt"),
+        signoff.spec_row("pins_midrail_on", "Supply current, pins at mid-rail",
+                         "en high, trim0 to trim4 and side at vdd/2, bias reference included, corner temperature",
+                         0, "pins", typical="tt"),
+        signoff.spec_row("en_open", "Supply current from vdd, en open",
+                         "en let go from vdd/2, 100 us later, other pins driven, corner temperature", 1, "pins",
+                         typical="tt"),
+    ]
+
+
 def side_rows(signoff: SignoffFigures) -> list[Row]:
     return [
         signoff.spec_row("irr_side_high", "Image rejection after trim, side high",
@@ -876,7 +898,7 @@ def electrical_rows(signoff: SignoffFigures, model: dict, offset: dict, load: di
     """Rows of the electrical tables, keyed by the template field of their group."""
     check_one_run(signoff)
     return {"phase_rows": phase_rows(signoff), "opamp_rows": opamp_rows(signoff, load),
-            "channel_rows": channel_rows(signoff, offset), "power_down_rows": power_down_rows(signoff),
+            "channel_rows": channel_rows(signoff, offset), "power_down_rows": power_down_rows(signoff) + pin_rows(signoff),
             "side_rows": side_rows(signoff), "trim_rows": trim_rows(signoff, model)}
 
 
@@ -997,10 +1019,20 @@ def plot_phase_codes(codes, path: Path) -> None:
 
 
 def transistor_sweep(folder: Path, code: int) -> tuple[np.ndarray, np.ndarray]:
-    response = trim.read_response(folder, f"search_{code}")
-    irr = [phasor.irr_db(out_i / v_i, out_q / v_q) for out_i, v_i, out_q, v_q in
-           zip(response.out_i, response.v_i, response.out_q, response.v_q)]
-    return response.freq, np.array(irr)
+    """Image rejection of the picked code: the band run's 25 kHz points, and the search's outside the band."""
+    def irr_of(response):
+        return np.array([phasor.irr_db(out_i / v_i, out_q / v_q) for out_i, v_i, out_q, v_q in
+                         zip(response.out_i, response.v_i, response.out_q, response.v_q)])
+
+    search = trim.read_response(folder, f"search_{code}")
+    band = trim.read_response(folder / "side_high", "band")
+    if len(band.freq) != trim.BAND_POINTS or not np.isclose(band.freq[0], trim.BAND_LOW):
+        raise DatasheetError(f"{folder / 'side_high'}: the band run holds {len(band.freq)} points")
+    outside = (search.freq < trim.BAND_LOW * (1 - 1e-6)) | (search.freq > trim.BAND_HIGH * (1 + 1e-6))
+    freq = np.concatenate([search.freq[outside], band.freq])
+    irr = np.concatenate([irr_of(search)[outside], irr_of(band)])
+    order = np.argsort(freq)
+    return freq[order], irr[order]
 
 
 def plot_irr_frequency(freq, irr, code, sweep, path: Path) -> None:
@@ -1108,7 +1140,28 @@ def pin_fields(inputs: dict, parts) -> dict[str, str]:
     ranges.update({f"trim{bit}": "0 or vdd, held" for bit in range(bench.BITS)})
     ranges.update({"en": "0 or vdd", "side": "0 or vdd"})
     lines = [[f"`{pin}`", *PINS[pin][:2], ranges[pin], PINS[pin][2]] for pin in inputs["pins"]]
-    return {"pin_lines": table_lines(lines)}
+    return {"pin_lines": table_lines(lines), "cmos_lines": table_lines(cmos_lines(inputs["signoff"]))}
+
+
+def current_words(points: Mapping[str, float], unit: str, digits: int) -> str:
+    """'1.10 uA at tt, 0.68 (ss) to 1.78 (ff)' from figures at each corner."""
+    least, typ, greatest = spread(points, TYPICAL)
+    return (f"{typ:.{digits}f} {unit} at {TYPICAL}, {least[0]:.{digits}f} ({least[1]}) to "
+            f"{greatest[0]:.{digits}f} ({greatest[1]})")
+
+
+def cmos_lines(signoff: SignoffFigures) -> list[list[str]]:
+    en = current_words({corner: signoff.wake[corner]["en_pin_ua"] for corner in CORNERS}, "uA", 2)
+    gate = current_words({corner: signoff.wake[corner]["trim_pin_na"] for corner in CORNERS}, "nA", 2)
+    undefined = ("no defined level; with en low no level draws supply current, with en high a level near "
+                 "vdd/2 draws current in one gate of the control leaf")
+    return [
+        ["`en`", "0 or vdd", "pulled to vss by about 1 Mohm, so the IP powers down", f"{en} (the pull-down)",
+         "low: every op-amp's bias line at vdd, the bias pin opened, the mirror gates at vss"],
+        ["`trim0` to `trim4`", "0 or vdd, held", undefined, f"{gate} (gate leakage, trim0)",
+         "ignored: every bank bit off"],
+        ["`side`", "0 or vdd", undefined, "gate leakage, as a trim pin", "ignored: the straight routes on"],
+    ]
 
 
 def condition_fields(inputs: dict, parts) -> dict[str, str]:

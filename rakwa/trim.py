@@ -9,6 +9,10 @@ SWEEP_POINTS = 13          # 0.5 to 2 MHz in 125 kHz steps, 1 MHz on a point
 SWEEP_LOW = 0.5e6
 SWEEP_HIGH = 2e6
 SWEEP = f"ac lin {SWEEP_POINTS} {SWEEP_LOW:g} {SWEEP_HIGH:g}"
+BAND_POINTS = 25           # 0.75 to 1.35 MHz in 25 kHz steps, for the datasheet's curve
+BAND_LOW = 0.75e6
+BAND_HIGH = 1.35e6
+BAND = f"ac lin {BAND_POINTS} {BAND_LOW:g} {BAND_HIGH:g}"
 
 
 @dataclass
@@ -78,8 +82,11 @@ def ac_pair(tag: str, analysis: str, ap: str = "xdut.ap_out", buf: str = "xdut.b
 # The search keeps only the vectors that it writes, because ngspice holds every AC
 # run in memory: 1.6 GB for the 64 runs at 27 C on the extracted core, without this.
 # Every AC recomputes the operating point, and source stepping reaches it about twice
-# as fast as gmin stepping here, with the same tables to within reltol.
-SOURCE_STEPPING = "option gminsteps=0"
+# as fast as gmin stepping here, with the same tables to within reltol. noopiter skips
+# the plain Newton attempt that precedes it: from all nodes at zero the control leaf's
+# gates hold every bank bit off for many iterations, that attempt fails anyway, and on
+# the way it can meet a singular matrix at the bank's floating bottom plates.
+SOURCE_STEPPING = "option gminsteps=0 noopiter"
 SEARCH_SETUP = [
     "set wr_vecnames",
     "set wr_singlescale",
@@ -88,25 +95,33 @@ SEARCH_SETUP = [
 ]
 
 
+# Fallbacks in turn where source stepping fails. At ss and -40 C the control leaf's gates
+# carry too little current for source stepping with the default gmin, and ten times
+# that gmin moves the all-pass phase by about 0.004 degree there. gmin stepping ahead
+# of source stepping is the last resort, about 2.7 times slower.
+FALLBACKS = [SOURCE_STEPPING + " gmin=1e-11", "* gmin stepping, then source stepping"]
+
+
 def run_stepped(path, folder, text: str) -> tuple[str, int]:
     """Run a deck that reaches its operating points by source stepping alone.
 
     Where source stepping fails and ngspice falls back to its transient op, it is
-    stopped there and the deck is run again with gmin stepping ahead of source
-    stepping, which is about 2.7 times slower but reaches those points. The
-    second value tells whether the
-    rerun was needed. Any other failure, or a transient op in the rerun, fails.
+    stopped there and the deck is run again with the next of FALLBACKS. The second
+    value counts the reruns. Any other failure, or a transient op in the last
+    rerun, fails.
     """
     if text.count(SOURCE_STEPPING) != 1:
         raise ValueError("the deck does not set source stepping exactly once")
-    path.write_text(text)
-    try:
-        return spice.run(path, folder, stop_on=spice.ERROR_PATTERNS["operating point failed"]), 0
-    except spice.SimulationError as error:
-        if not str(error).startswith("operating point failed"):
-            raise
-    path.write_text(text.replace(SOURCE_STEPPING, "* gmin stepping, then source stepping"))
-    return spice.run(path, folder), 1
+    decks = [text] + [text.replace(SOURCE_STEPPING, fallback) for fallback in FALLBACKS]
+    for reruns, deck in enumerate(decks):
+        path.write_text(deck)
+        if reruns == len(decks) - 1:
+            return spice.run(path, folder), reruns
+        try:
+            return spice.run(path, folder, stop_on=spice.ERROR_PATTERNS["operating point failed"]), reruns
+        except spice.SimulationError as error:
+            if not str(error).startswith("operating point failed"):
+                raise
 
 
 def ac_sources(vdd: float, code: int, side: int = 0) -> list[str]:
@@ -158,15 +173,18 @@ def deck(corner: bench.Corner) -> str:
 def side_high_deck(corner: bench.Corner, code: int) -> str:
     """A second run at the picked code with side high, I then Q driven at 1 MHz.
 
-    The trim code does not depend on the side, so the search is not repeated.
-    As in the search, the operating point at the run temperature starts from
-    the one at 27 C.
+    At 27 C it first takes the band with side low, for the datasheet's curve, except
+    in a mismatch sample, where nothing reads it. The trim code does not depend on
+    the side, so the search is not repeated. As in the search, the operating point
+    at the run temperature starts from the one at 27 C.
     """
     vdd = corner.vdd
     text = bench.circuit(corner, "Rakwa trim bench, side high")
     sources = ac_sources(vdd, code, side=1)
-    control = [".control"] + SEARCH_SETUP + [
-        f"option temp = {bench.TRIM_TEMP:g}",
+    control = [".control"] + SEARCH_SETUP + [f"option temp = {bench.TRIM_TEMP:g}"]
+    if corner.temp == bench.TRIM_TEMP and not bench.mismatch_sample(corner):
+        control += ["alter vside dc = 0"] + ac_pair("band", BAND) + [f"alter vside dc = {vdd:g}"]
+    control += [
         "op",
         f"option temp = {corner.temp:g}",
         "op",

@@ -11,6 +11,7 @@ TOLERANCE = 0.01           # of the final wanted amplitude
 WINDOW_STEP = 0.1          # of a period, between the starts of two windows
 FINAL_CYCLES = 4
 SETTLED = 2e-3             # relative change of the final amplitude between its halves
+OFF_SETTLE_S = 5e-6        # from en falling to the start of the off window
 
 
 def rising_edge(time, en) -> float:
@@ -33,6 +34,27 @@ def rising_edge(time, en) -> float:
                          "not once up at the end")
     k = rises[0]
     return float(time[k] + (level - en[k]) * (time[k + 1] - time[k]) / (en[k + 1] - en[k]))
+
+
+def falling_edge(time, en) -> float:
+    """Time at which en first crosses half of vdd downwards, vdd being en's first level."""
+    time = np.asarray(time, dtype=float)
+    en = np.asarray(en, dtype=float)
+    level = 0.5 * en[0]
+    below = np.flatnonzero(en < level)
+    if not en[0] > 0 or len(below) == 0:
+        raise ValueError("en does not start high and fall")
+    k = below[0] - 1
+    return float(time[k] + (level - en[k]) * (time[k + 1] - time[k]) / (en[k + 1] - en[k]))
+
+
+def off_amplitude(time, out, en, freq: float = bench.FREQ) -> float:
+    """Tone at out in power-down, over the whole cycles from OFF_SETTLE_S after en falls until it rises."""
+    start = falling_edge(time, en) + OFF_SETTLE_S
+    cycles = int((rising_edge(time, en) - start) * freq)
+    if cycles < 2:
+        raise ValueError(f"the off window holds {cycles} whole cycles")
+    return abs(spectrum.tone(np.asarray(time, dtype=float), np.asarray(out, dtype=float), freq, start, cycles))
 
 
 def final_amplitude(time, out, freq: float = bench.FREQ) -> float:
@@ -82,6 +104,7 @@ def main() -> int:
     final = final_amplitude(time, out)
     print(f"wake_us = {wake_time(time, out, en) * 1e6:.6g}")
     print(f"wanted_mv = {final * 1e3:.6g}")
+    print(f"off_feedthrough_mv = {off_amplitude(time, out, en) * 1e3:.6g}")
     return 0 if math.isfinite(final) else 1
 
 

@@ -203,7 +203,7 @@ def test_circuit_brings_only_the_blocks_that_the_netlist_lacks(tmp_path):
     # The drawn core's configuration lists the core alone
     corner = bench.Corner("tt", 1.2, 27.0, tmp_path / "h", netlist_of(tmp_path, "CORE"), tmp_path, "1")
     names = included(bench.circuit(corner, "test"))
-    assert names == ["h", "n", "bias_tree.sp", "opamp.sp", "feedback.sp", "side_select.sp",
+    assert names == ["h", "n", "control.sp", "bias_tree.sp", "opamp.sp", "feedback.sp", "side_select.sp",
                      "summer.sp", "rakwa.sp", "top_wires.sp"]
 
     corner = bench.Corner("tt", 1.2, 27.0, tmp_path / "h", netlist_of(tmp_path, *bench.BLOCKS), tmp_path, "1")
@@ -245,7 +245,7 @@ def test_top_wires_sit_on_nets_of_the_top_level():
 
 def test_decks_attach_the_top_wires_as_the_command_benches_do():
     line = "xwires " + " ".join(bench.TOP_WIRE_NETS) + " 0 top_wires"
-    for deck in ("off", "wake", "noise", "offset"):
+    for deck in ("off", "wake", "noise", "offset", "pins"):
         assert line in (ROOT / "benches" / f"{deck}.sp").read_text().splitlines()
 
 
@@ -406,18 +406,27 @@ def test_stepped_run_passes_first_time(tmp_path, monkeypatch):
     assert len(fake.decks) == 1
 
 
-def test_stepped_run_falls_back_to_gmin_stepping(tmp_path, monkeypatch):
+def test_stepped_run_falls_back_to_a_larger_gmin(tmp_path, monkeypatch):
     fake = FakeRun(["operating point failed in log line 3: Note: Transient op started"])
     monkeypatch.setattr(spice, "run", fake)
     assert trim.run_stepped(tmp_path / "d.sp", tmp_path, DECK) == ("log", 1)
+    assert "gmin=1e-11" not in fake.decks[0]
+    assert trim.SOURCE_STEPPING + " gmin=1e-11" in fake.decks[1]
+    assert fake.stops[1].search("Note: Transient op started")
+
+
+def test_stepped_run_falls_back_to_gmin_stepping_last(tmp_path, monkeypatch):
+    fake = FakeRun(["operating point failed in log line 3: Note: Transient op started"] * 2)
+    monkeypatch.setattr(spice, "run", fake)
+    assert trim.run_stepped(tmp_path / "d.sp", tmp_path, DECK) == ("log", 2)
     assert trim.SOURCE_STEPPING in fake.decks[0]
-    assert trim.SOURCE_STEPPING not in fake.decks[1]
-    # The first run stops at the fallback, the rerun goes to the end and is checked whole
-    assert fake.stops[0].search("Note: Transient op started") and fake.stops[1] is None
+    assert trim.SOURCE_STEPPING not in fake.decks[2]
+    # The earlier runs stop at the fallback, the last goes to the end and is checked whole
+    assert fake.stops[0].search("Note: Transient op started") and fake.stops[2] is None
 
 
 @pytest.mark.parametrize("errors", [["timestep too small in log line 9: x"],
-                                    ["operating point failed in log line 3: x"] * 2])
+                                    ["operating point failed in log line 3: x"] * 3])
 def test_stepped_run_fails_on_other_errors_or_a_second_fallback(tmp_path, monkeypatch, errors):
     monkeypatch.setattr(spice, "run", FakeRun(errors))
     with pytest.raises(SimulationError):
@@ -430,7 +439,15 @@ def test_stepped_run_needs_source_stepping_set_once(tmp_path):
 
 
 def test_blocks_inside_drawn_parents_come_from_no_schematic(tmp_path):
-    drawn = netlist_of(tmp_path, "core", "bias_tree", "feedback", "side_select", "summer")
+    drawn = netlist_of(tmp_path, "control", "core", "bias_tree", "feedback", "side_select", "summer")
     assert bench.missing_blocks(drawn) == []
     core_only = netlist_of(tmp_path, "core")
-    assert bench.missing_blocks(core_only) == ["bias_tree", "opamp", "feedback", "side_select", "summer"]
+    assert bench.missing_blocks(core_only) == ["control", "bias_tree", "opamp", "feedback", "side_select", "summer"]
+
+
+@pytest.mark.parametrize("section, sample", [("mos_tt", False), ("mos_tt_mismatch", True), ("res_typ_stat", True)])
+def test_mismatch_sample_is_read_from_the_model_sections(tmp_path, section, sample):
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt\n.lib /kit/cornerMOSlv.lib {section}\n.lib /kit/cornerRES.lib res_typ\n.temp 27\n")
+    corner = bench.Corner("tt", 1.2, 27.0, header, tmp_path / "n", tmp_path, "1")
+    assert bench.mismatch_sample(corner) is sample

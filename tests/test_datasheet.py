@@ -499,6 +499,9 @@ def case_points() -> dict[str, tuple[str, str, dict[str, float]]]:
         "side_switch_ohm": ("side_switch", SCHEMATIC, {"tt": 41.0, "tt'": 44.5, "ss": 62.0, "ss'": 66.8,
                                                        "ff": 30.2, "ff'": 33.0}),
         "side_switch_off": ("side_switch", SCHEMATIC, each_corner([850.0, 4200.0, 95.0])),
+        "pins_midrail_off": ("pins", EXTRACTED, each_corner([5.5, 0.3, 146.0])),
+        "pins_midrail_on": ("pins", EXTRACTED, each_corner([202.1, 182.3, 224.0])),
+        "en_open": ("pins", EXTRACTED, each_corner([5.4, 0.3, 142.6])),
     }
 
 
@@ -542,15 +545,20 @@ def write_signoff_case(folder: Path, points: dict) -> Path:
     for corner, logs in CHANNEL_LOGS.items():
         (spec / "channel" / corner / "command.log").write_text(
             "".join(f"{name} = {value}\n" for name, value in logs.items()))
+    for corner, (feedthrough, en_pin) in zip(datasheet.CORNERS, ((3.7, 1.10), (2.7, 0.68), (5.1, 1.78))):
+        (spec / "wake" / corner / "post.log").write_text(f"wake_us = 1.7\noff_feedthrough_mv = {feedthrough}\n")
+        (spec / "wake" / corner / "run.log").write_text(f"en_pin_ua = {en_pin}\ntrim_pin_na = 0.1\n")
 
     typical = trim_runs / "tt_temp_27"
-    freq = np.linspace(0.5e6, 2e6, 13)
-    allpass = -(1 - 1j * freq / 1e6) / (1 + 1j * freq / 1e6)
-    for tag, source, node, response in (("i", "vi", "ap", allpass), ("q", "vq", "buf", -np.ones(13) + 0j)):
-        lines = [f"frequency {source} {source} {node} {node} outv outv"]
-        lines += [f"{f:.9e} 1 0 {h.real:.9e} {h.imag:.9e} {-h.real:.9e} {-h.imag:.9e}"
-                  for f, h in zip(freq, response * (1j if tag == "i" else 1))]
-        (typical / f"search_13_{tag}.txt").write_text("\n".join(lines) + "\n")
+    (typical / "side_high").mkdir()
+    for path, freq in ((typical / "search_13", np.linspace(0.5e6, 2e6, 13)),
+                       (typical / "side_high" / "band", np.linspace(0.75e6, 1.35e6, 25))):
+        allpass = -(1 - 1j * freq / 1e6) / (1 + 1j * freq / 1e6)
+        for tag, source, node, response in (("i", "vi", "ap", allpass), ("q", "vq", "buf", -np.ones(len(freq)) + 0j)):
+            lines = [f"frequency {source} {source} {node} {node} outv outv"]
+            lines += [f"{f:.9e} 1 0 {h.real:.9e} {h.imag:.9e} {-h.real:.9e} {-h.imag:.9e}"
+                      for f, h in zip(freq, response * (1j if tag == "i" else 1))]
+            Path(f"{path}_{tag}.txt").write_text("\n".join(lines) + "\n")
     (typical / "trim.sp").write_text(TRIM_DECK)
     report = {"verdict": "OPEN", "figures": {}, "inputs": {},
               "checks": {"spec": {"status": "pass"}, "faults": {"status": "open"}}}
@@ -574,7 +582,8 @@ def find_row(rows, parameter: str):
 def test_signoff_case_gives_every_group(tmp_path):
     rows = case_rows(tmp_path)
     assert list(rows) == ["phase_rows", "opamp_rows", "channel_rows", "power_down_rows", "side_rows", "trim_rows"]
-    assert [row.limit for row in rows["power_down_rows"]] == ["at most 200", "at most 10", "at most 5"]
+    assert [row.limit for row in rows["power_down_rows"]] == ["at most 200", "at most 10", "at most 5", "",
+                                                              "at most 200", "at most 330", "at most 200"]
     assert [row.unit for row in rows["side_rows"]] == ["dB", "dB", "ohm", "Mohm"]
     assert find_row(rows, "Supply current").conditions.startswith("en high")
 
@@ -683,3 +692,11 @@ def test_macro_lines_fail_on_a_missing_row_or_report(tmp_path):
         datasheet.macro_lines(report, rows)
     with pytest.raises(DatasheetError, match="is missing"):
         datasheet.macro_lines(tmp_path / "absent.json", rows)
+
+
+def test_cmos_pin_table_gives_the_pull_down_current(tmp_path):
+    signoff = datasheet.SignoffFigures(write_signoff_case(tmp_path / "signoff", case_points()), SPEC_FILES)
+    lines = datasheet.cmos_lines(signoff)
+    assert [line[0] for line in lines] == ["`en`", "`trim0` to `trim4`", "`side`"]
+    assert lines[0][3] == "1.10 uA at tt, 0.68 (ss) to 1.78 (ff) (the pull-down)"
+    assert "pulled to vss" in lines[0][2]

@@ -83,6 +83,21 @@ def test_edge_refuses_en_that_ends_low_or_rises_twice(en):
         wake.rising_edge(np.linspace(0, 6, 7), np.array(en, dtype=float))
 
 
+def test_off_amplitude_reads_the_power_down_window():
+    time = np.linspace(0, 30e-6, 60001)
+    en = np.where((time > 1e-6) & (time < 21e-6), 0.0, 1.2)
+    level = np.where(en > 0, 0.08, 0.004)
+    out = 0.35 + level * np.cos(2 * np.pi * bench.FREQ * time)
+    assert wake.off_amplitude(time, out, en) == pytest.approx(0.004, rel=1e-3)
+
+
+def test_off_amplitude_refuses_a_short_window():
+    time = np.linspace(0, 12e-6, 24001)
+    en = np.where((time > 1e-6) & (time < 7e-6), 0.0, 1.2)
+    with pytest.raises(ValueError):
+        wake.off_amplitude(time, 0.35 + 0 * time, en)
+
+
 def test_edge_is_interpolated():
     time = np.array([0.0, 1.0, 2.0, 3.0])
     assert wake.rising_edge(time, np.array([0.0, 0.0, 1.2, 1.2])) == pytest.approx(1.5)

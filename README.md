@@ -1,6 +1,6 @@
 # Rakwa
 
-Rakwa is a 1 MHz IF quadrature phase shifter and Hartley image-reject combiner for IHP SG13G2 (sg13_lv devices, 1.2 V). It sits behind the I/Q mixers of a low-power receiver and returns one IF signal with the image removed. The I path passes a first-order op-amp all-pass section that lags 90 degrees at 1 MHz. The Q path passes an inverting unity buffer, and an inverting summer adds the two. The buffer runs at the all-pass op-amp's noise gain of two, so the finite-GBW lag of the two op-amps cancels in the I/Q phase difference. A 5-bit binary MIM bank in the all-pass RC is set once at 27 C and nulls the process spread of R1C1. Two static pins set the mode: en powers the IP down, and side selects whether the tone above or below the LO is kept.
+Rakwa is a 1 MHz IF quadrature phase shifter and Hartley image-reject combiner for IHP SG13G2 (sg13_lv devices, 1.2 V). It sits behind the I/Q mixers of a low-power receiver and returns one IF signal with the image removed. The I path passes a first-order op-amp all-pass section that lags 90 degrees at 1 MHz. The Q path passes an inverting unity buffer, and an inverting summer adds the two. The buffer runs at the all-pass op-amp's noise gain of two, so the finite-GBW lag of the two op-amps cancels in the I/Q phase difference. A 5-bit binary MIM bank in the all-pass RC is set once at 27 C and nulls the process spread of R1C1. Two static pins set the mode: en powers the IP down, and side selects whether the tone above or below the LO is kept. A control leaf takes every CMOS pin (en, side, trim0 to trim4), so no pin level draws current in power-down and an open en powers the IP down.
 
 ```
              side select
@@ -8,12 +8,13 @@ in_i ──1k──▶ ┌─────────┐ ──▶ all-pass: R1,
              │ straight │          ▲ trim[4:0]                                 ├──▶ summer: 3 × 100k, op-amp ──▶ out
 in_q ──1k──▶ │ or cross │ ──▶ inverting buffer: Rin, Rf, op-amp ────────buf──┘          ▲ vcm
              └─────────┘ ◀── side
-ibias ─────▶ bias tree ──▶ one 5 uA current to each op-amp       en ──▶ bias tree and every op-amp
+ibias ─────▶ bias tree ──▶ one 5 uA current to each op-amp
+en, side, trim[4:0] ──▶ control leaf ──▶ rail levels to the bias tree, every op-amp, the bank and the side select
 ```
 
 Every block is a hand-written SPICE subcircuit under `design/`. The 100 kohm networks carry MIM capacitors (Ca across the input resistor, Cb across the feedback resistor, Ca = Cb + Cn) so that both paths share one transfer factor and every op-amp keeps its phase margin. Their top plates face the op-amp inputs. The buffer's input resistor counts the 1 kohm source and the side switch's typical on-resistance. R1 and every 100 kohm resistor are rppd, chosen for drift (`doc/notes/r1-drift.md`). Each unit of the C1 bank has its own switch, a series pair of NMOS with a PMOS that holds the middle node at vdd while the bit is off, so off bits do not leak onto C1 (`doc/notes/bank-switch-leakage.md`).
 
-Rakwa is drawn whole as one hard block, 219.5 by 257.85 um (56,598 um2). Every leaf is its own cell drawn by its own script under `layout/` from the kit's PCells: the core (both op-amps, R1 and the C1 bank with its switches), the feedback networks, the summer, the bias tree and the side select. The top cell `rakwa` places them and wires their ports, and `make layout` writes its GDS and LEF abstract. The whole block passes the kit's DRC (density and antenna rules are not run), LVS and the LEF check in `signoff run signoff/macro.toml`, which also runs the trim bench on the block extracted as one cell. Every row of the specification runs on the leaves' own extractions in `signoff/rakwa.toml`, with the top level's wires estimated from the whole extraction (`design/top_wires.sp`). The core keeps its own configuration, `signoff/core.toml`. `doc/layout.md` gives the floorplan, the pins and the matching.
+Rakwa is drawn whole as one hard block, 219.5 by 257.85 um (56,598 um2). Every leaf is its own cell drawn by its own script under `layout/` from the kit's PCells: the core (both op-amps, R1 and the C1 bank with its switches), the feedback networks, the summer, the bias tree, the side select and the control leaf. The top cell `rakwa` places them and wires their ports, and `make layout` writes its GDS and LEF abstract. The whole block passes the kit's DRC (density and antenna rules are not run), LVS and the LEF check in `signoff run signoff/macro.toml`, which also runs the trim bench on the block extracted as one cell. Every row of the specification runs on the leaves' own extractions in `signoff/rakwa.toml`, with the top level's wires estimated from the whole extraction (`design/top_wires.sp`). The core keeps its own configuration, `signoff/core.toml`. `doc/layout.md` gives the floorplan, the pins and the matching.
 
 | View | File | Made by |
 |---|---|---|
@@ -33,21 +34,29 @@ Rakwa is drawn whole as one hard block, 219.5 by 257.85 um (56,598 um2). Every l
 
 With en low the bias tree opens its ibias input with a series NMOS and pulls its mirror gate line to vss, and each op-amp's bias line is pulled to vdd by its own PMOS, which turns off the tail, the output load and the diode together. Every op-amp output is then high impedance and rests near the inputs' common mode through the networks. The two op-amps of the core carry identical switches, so they still match. The bias generator of the receiver may stay on, since its PMOS mirror output stops at its own rail on the opened pin. Every bench models it that way, as a kit PMOS mirror output on its own supply source fed with 5 uA through an NMOS mirror, so the off current is the IP's vdd source alone. The pin takes 5.02 uA at tt, 4.87 uA at ss and 5.13 uA at ff from it (one operating point of the generator alone into 0.49 V). The trim code stays on its pins, so waking needs no new trim.
 
+The CMOS pins come from the receiver's controller, which may hold them at any level while it is in reset or powers up, so only the control leaf (`design/control.sp`) sees them. en has a pull-down of about 1 Mohm of rhigh, which takes about 1.1 uA from the controller while en is high and powers the IP down when en is left open. Each other pin enters a NAND with enable whose NMOS stack holds enable's device in series, with an inverter behind it. With en low the blocks then see fixed rail levels (every bank bit off, the straight routes on) and no pin level draws current from vdd. With en high a pin at vdd/2 draws current in its own 0.3/0.5 um NAND, and the inverter behind it still gives the bank or the side select a rail level. The bank's code is therefore held off in power-down, and the trim pins are read again when en rises (`doc/notes/pins-at-mid-rail.md`, `doc/notes/control-off-budget.md`).
+
+| Pin | Left open | In power-down |
+|---|---|---|
+| en | pulled low, the IP powers down | low |
+| trim0 to trim4 | no defined level, no current with en low | ignored, every bank bit off |
+| side | no defined level, no current with en low | ignored, the straight routes on |
+
 With side high, four NMOS switches (100 um each) cross the routes, so in_i drives the buffer and in_q the all-pass. A swap of I and Q turns one sideband's pattern into the other's, so the tone below the LO is kept. The trim code does not depend on the side. Every route has one switch of the same size, so both paths see the same on-resistance.
 
 ## Results
 
 The datasheet, [`doc/datasheet.md`](doc/datasheet.md), collects these figures as minimum, typical and maximum with their sources, together with noise, offset over mismatch, the trim range, the largest load and the main curves.
 
-The figures below come from `signoff run signoff/rakwa.toml` (rows over samples, run on this change's sources before the closing CI run) and from `make corners` (the same benches at each corner with no mismatch, `doc/results/corners.txt`), with the kit's corner models: tt (1.2 V, 27 C), ss (1.08 V, -40 C, res and cap wcs) and ff (1.32 V, 85 C, res and cap bcs). Rows that name a temperature are run at it on every corner. Where a row spans corners, the worst figure is given with its place. In the netlist column, "extracted leaves" means every drawn leaf (core, feedback networks, summer, bias tree, side select) from its own extracted layout (Magic, capacitance only), with the top level from its schematic and its wires from `design/top_wires.sp`, "extracted whole block" the block extracted as one cell, and "op-amp schematic" the op-amp alone from its schematic.
+The figures below come from `signoff run signoff/rakwa.toml` (rows over samples, run on this change's sources before the closing CI run) and from `make corners` (the same benches at each corner with no mismatch, `doc/results/corners.txt`), with the kit's corner models: tt (1.2 V, 27 C), ss (1.08 V, -40 C, res and cap wcs) and ff (1.32 V, 85 C, res and cap bcs). Rows that name a temperature are run at it on every corner. Where a row spans corners, the worst figure is given with its place. In the netlist column, "extracted leaves" means every drawn leaf (core, feedback networks, summer, bias tree, side select, control leaf) from its own extracted layout (Magic, capacitance only), with the top level from its schematic and its wires from `design/top_wires.sp`, "extracted whole block" the block extracted as one cell, and "op-amp schematic" the op-amp alone from its schematic.
 
 | Row | Limit | Figure | Where | Netlist |
 |---|---|---|---|---|
 | I/Q phase after trim, 27 C | 88.5 to 91.5 deg | 90.24 to 90.72 deg | 90.72 at ss, 90.24 at ff | extracted leaves |
 | I/Q phase after trim, 27 C, core configuration | 88.5 to 91.5 deg | 89.62 to 90.22 deg | `signoff run signoff/core.toml` | extracted core, other blocks from their schematics, top wires from design/top_wires.sp |
-| Path gain mismatch, mean and 3 sigma | -1 to 1 % | -0.56 to +0.43 % | tt, 30 mismatch samples | extracted leaves |
+| Path gain mismatch, mean and 3 sigma | -1 to 1 % | -0.53 to +0.48 % | tt, 30 mismatch samples | extracted leaves |
 | Image rejection after trim, 27 C | at least 35 dB | 47.1 dB | ss | extracted leaves |
-| Image rejection, -40 to 85 C, code from 27 C | at least 30 dB | 40.6 dB | ss at -40 C | extracted leaves |
+| Image rejection, -40 to 85 C, code from 27 C | at least 30 dB | 40.7 dB | ss at -40 C | extracted leaves |
 | Path ratio flatness, 0.5 to 2 MHz | at most 0.15 dB | 0.094 dB | ss at 85 C | extracted leaves |
 | All-pass op-amp phase margin in place | at least 60 deg | 75.5 deg | ff at 85 C | extracted leaves |
 | Buffer op-amp phase margin in place | at least 60 deg | 74.1 deg | ff at 85 C | extracted leaves |
@@ -59,7 +68,7 @@ The figures below come from `signoff run signoff/rakwa.toml` (rows over samples,
 | Supply current, en high, bias reference included | at most 330 uA | 191.8 uA | tt | extracted leaves |
 | Model against transistors, I/Q phase, all 32 codes | at most 0.3 deg | 0.024 deg | ss | extracted leaves against the model |
 | Model op-amps' least unity-gain frequency (own row) | at least 15 MHz | 21.0 MHz | ff at 85 C | model, fitted in place on the extracted leaves |
-| Image rejection over mismatch (stretch) | at least 40 dB | 50.6 dB | tt, 30 samples | extracted leaves |
+| Image rejection over mismatch (stretch) | at least 40 dB | 53.6 dB | tt, 30 samples | extracted leaves |
 | Phase within 0.5 deg (stretch) | 89.5 to 90.5 deg | 90.72 deg, missed | ss | extracted leaves |
 
 The stretch row on phase misses at ss by 0.22 degree. Half a trim step there is about 0.54 degree, so the row can miss by quantisation alone, as the plan's trim budget says. It gates nothing and stands in `signoff/pending`.
@@ -69,7 +78,7 @@ The whole block has rows of its own in `signoff/macro.toml`, on the trim bench a
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Image rejection after trim (macro_irr_trimmed, locked) | at least 35 dB | 60.6 dB | 47.1 dB | 53.4 dB |
-| Path gain error (macro_gain_error) | -0.6 to 0.6 % | -0.02 % | +0.44 % | -0.42 % |
+| Path gain error (macro_gain_error) | -0.6 to 0.6 % | -0.02 % | +0.44 % | -0.43 % |
 | I/Q phase after trim (macro_phase_trimmed) | 88.5 to 91.5 deg | 90.37 deg | 90.71 deg | 90.23 deg |
 | Path ratio flatness (macro_flatness) | at most 0.15 dB | 0.079 dB | 0.092 dB | 0.071 dB |
 | Area (macro_area) | at most 60,000 um2 | 56,598 um2 | | |
@@ -78,15 +87,18 @@ The modes have rows of the project's own in `signoff/rakwa.toml`, with the same 
 
 | Row | Limit | Figure | Where | Netlist |
 |---|---|---|---|---|
-| Off current from vdd, en low (idd_off) | at most 200 nA | 128.1 nA | ff at 85 C (0.29 nA at ss) | extracted leaves |
-| Off current from vdd at typical (idd_off_typical) | at most 10 nA | 4.4 nA | tt | extracted leaves |
+| Off current from vdd, en low (idd_off) | at most 200 nA | 141.6 nA | ff at 85 C (0.40 nA at ss) | extracted leaves |
+| Off current from vdd at typical (idd_off_typical) | at most 10 nA | 5.3 nA | tt | extracted leaves |
 | Wake-up, en rising to every whole-cycle amplitude within 1 % (wake) | at most 5 us | 1.7 us | tt and ss (1.6 us at ff) | extracted leaves |
-| Image rejection after trim, side high, 27 C (irr_side_high) | at least 35 dB | 47.2 dB | ss | extracted leaves |
-| Whole channel, side high, tones exchanged (function_side_high) | at least 35 dB | 60.4 dB | tt | extracted leaves |
+| Image rejection after trim, side high, 27 C (irr_side_high) | at least 35 dB | 47.1 dB | ss | extracted leaves |
+| Whole channel, side high, tones exchanged (function_side_high) | at least 35 dB | 60.3 dB | tt | extracted leaves |
 | Side switch on-resistance at 0.27 and 0.43 V (side_switch_ohm) | at most 100 ohm | 61.9 ohm | ss, 0.43 V (17.6 ohm at tt, 11.1 ohm at ff) | extracted side select |
 | Side switch off-route resistance (side_switch_off) | at least 10 Mohm | 498 Mohm | ff at 85 C | extracted side select |
+| vdd current, en low, the other CMOS pins at vdd/2 (pins_midrail_off) | at most 200 nA | 144.8 nA | ff at 85 C (5.5 nA at tt, 0.39 nA at ss) | extracted leaves |
+| Supply current, en high, the other CMOS pins at vdd/2 (pins_midrail_on) | at most 330 uA | 224.0 uA | ff at 85 C (202.1 uA at tt, 182.3 uA at ss) | extracted leaves |
+| vdd current 100 us after en is let go from vdd/2 (en_open) | at most 200 nA | 141.6 nA | ff at 85 C (5.4 nA at tt, 0.39 nA at ss) | extracted leaves |
 
-Two goals of the project's own sit above the specification's limits: image rejection after trim of at least 45 dB (47.1 dB) and over temperature of at least 40 dB (40.6 dB). Both pass in `signoff run`, the second with little room, at ss and -40 C.
+Two goals of the project's own sit above the specification's limits: image rejection after trim of at least 45 dB (47.1 dB) and over temperature of at least 40 dB (40.7 dB). Both pass in `signoff run`, the second with little room, at ss and -40 C.
 
 Trim codes and untrimmed figures at 27 C (trim bench, extracted leaves, `make corners`). The untrimmed figures are taken at the typical code 13.
 
@@ -100,7 +112,7 @@ ff now picks code 28 and leaves three codes above it, one more than the plan's t
 
 At tt the bank nulls an R1C1 error from -21.0 % (code 31) to +26.4 % (code 0), in mean steps of 1.53 % of R1C1 (datasheet, from the trim bench's code table of the sign-off run on the extracted leaves).
 
-The whole channel (channel bench, extracted leaves, `make corners`) gives 78.8 mV peak of wanted output at tt, an untrimmed output offset of 0.35 mV without mismatch (0.26 mV at ss, 0.49 mV at ff), and 191.8 uA from the supply with en high, of which 5.0 uA is the bias reference into ibias. With side high and the tones exchanged it gives 60.4 dB at tt, 40.7 dB at ss and 44.3 dB at ff. The off bench at ff reads 128.1 nA. `doc/notes/off-current.md` splits it by block. The largest load on out that keeps 60 degrees of phase margin in every loop at every corner and temperature is 2.5 pF, with 100 kohm to vcm (`make load-sweep`, extracted leaves, recorded in `doc/results/load-sweep.csv`). At 2.75 pF the summer keeps 59.8 degrees at ff and 85 C, where the schematic summer had kept 60.8.
+The whole channel (channel bench, extracted leaves, `make corners`) gives 78.8 mV peak of wanted output at tt, an untrimmed output offset of 0.35 mV without mismatch (0.26 mV at ss, 0.49 mV at ff), and 191.8 uA from the supply with en high, of which 5.0 uA is the bias reference into ibias. With side high and the tones exchanged it gives 60.3 dB at tt, 40.7 dB at ss and 44.4 dB at ff. Powered down, out still carries 4.0 mV (tt), 3.2 mV (ss) and 4.7 mV (ff) of the 1 MHz tones through the passive networks (the wake bench's off window, against about 79 mV running). The off bench at ff reads 141.6 nA, of which the control leaf takes about 24 nA (`doc/notes/control-off-budget.md`, and `doc/notes/off-current.md` for the blocks before the control leaf was added). The largest load on out that keeps 60 degrees of phase margin in every loop at every corner and temperature is 2.5 pF, with 100 kohm to vcm (`make load-sweep`, extracted leaves, recorded in `doc/results/load-sweep.csv`). At 2.75 pF the summer keeps 59.8 degrees at ff and 85 C, where the schematic summer had kept 60.8.
 
 The long mismatch runs (`make mismatch` and `make mismatch SEED=11`, tt, 27 C, 200 samples each) were made before the whole block was drawn, on the extracted core with the other blocks from their schematics, and were not run again on the extracted leaves. They ran every sample. At the default draw the gain error is -0.48 to +0.47 % at mean and 3 sigma, the image rejection at least 46.8 dB and the trimmed phase 89.53 to 90.43 degrees. At seed 11 they are -0.58 to +0.55 %, 47.7 dB and 89.52 to 90.42 degrees. They are recorded in `doc/results/mismatch.md` and `doc/results/mismatch-seed-11.md`.
 
@@ -108,11 +120,11 @@ The Verilog-A model (`model/rakwa.va`, described in `doc/model.md`) has the IP's
 
 The trim search and the model's fit reach their operating points by source stepping alone, which is about 2.7 times faster than gmin stepping here. Where ngspice falls back to its transient op, the deck is run again with gmin stepping, and the bench prints gmin_reruns (`doc/notes/bias-generator-source-stepping.md`).
 
-Planted faults are patches in `tests/faults/` that `signoff run` applies to a copy. Each circuit fault patches a drawn block's script and its schematic alike and is rebuilt with `make layout` (`doc/notes/faults-on-drawn-leaves.md`). In `signoff/rakwa.toml`, ca_without_cn (Ca sized as Cb alone) is a listed miss on irr_trimmed (44.4 dB at ff) and is caught on ratio_flatness (0.154 dB at ff and 85 C), miller_cap_oversized (the op-amp's Miller capacitor drawn with one side doubled) is caught on opamp_gbw on the transistors (12.4 MHz at ss and 85 C) and on model_unity_gain, the model's fitted op-amps (13.9 MHz at ff), and side_cross_gate (the cross routes' gate bar joined to the inverter's output, so straight and crossed routes are on together) is caught on side_switch_off. The listed miss stays, so two entries of the Ca patch rerun the trim bench. In `signoff/macro.toml`, ap_inn_long_route (ap_inn routed out along the channel and back, about 300 um) is caught on macro_gain_error (-0.76 % at ff). In `signoff/core.toml`, r1_end_open (R1 left open at the bank) is caught by LVS.
+Planted faults are patches in `tests/faults/` that `signoff run` applies to a copy. Each circuit fault patches a drawn block's script and its schematic alike and is rebuilt with `make layout` (`doc/notes/faults-on-drawn-leaves.md`). In `signoff/rakwa.toml`, ca_without_cn (Ca sized as Cb alone) is a listed miss on irr_trimmed (44.4 dB at ff) and is caught on ratio_flatness (0.154 dB at ff and 85 C), miller_cap_oversized (the op-amp's Miller capacitor drawn with one side doubled) is caught on opamp_gbw on the transistors (12.4 MHz at ss and 85 C) and on model_unity_gain, the model's fitted op-amps (13.9 MHz at ff), side_cross_gate (the cross routes' gate bar joined to sideb, so straight and crossed routes are on together) is caught on side_switch_off, and trim_gate_without_en (trim4's NAND in the control leaf with its stack node joined to vss, so enable's series device no longer opens it) is caught on pins_midrail_off (18,073 nA at ff, and every corner misses). The listed miss stays, so two entries of the Ca patch rerun the trim bench. In `signoff/macro.toml`, ap_inn_long_route (ap_inn routed out along the channel and back, about 300 um) is caught on macro_gain_error (-0.76 % at ff). In `signoff/core.toml`, r1_end_open (R1 left open at the bank) is caught by LVS.
 
 Rakwa has no logic. The trim code, en and side are held on their pins, so no logic flow, logic bench or slack check is built.
 
-The six crossings of the ranges (slow MOS hot, and at 1.32 V and cold; fast MOS at 1.08 V and hot, and cold; each MOS corner against the opposite passives) are run by `make crossings` (the opamp, stability, trim, bank, off and side_switch benches, extracted leaves, no mismatch) and recorded in `doc/results/crossings.md`. Every binding row and every row of the project's own that those benches serve is met there, at worst 40.4 dB of image rejection over temperature (slow MOS at 1.32 V, -40 C), 73.0 degrees of buffer phase margin (slow MOS with bcs passives), 108 nA of off current and 61.9 ohm of side switch. Two rows read as missed there. idd_off_typical does only because signoff sim applies that tt row to every crossing corner, as the record says. The stretch row on phase (at most 0.5 degree off) misses at three crossings, at worst 90.75 degrees (fast MOS with wcs passives), by the trim's quantisation as at ss.
+The six crossings of the ranges (slow MOS hot, and at 1.32 V and cold; fast MOS at 1.08 V and hot, and cold; each MOS corner against the opposite passives) are run by `make crossings` (the opamp, stability, trim, bank, off, side_switch and pins benches, extracted leaves, no mismatch) and recorded in `doc/results/crossings.md`. Every binding row and every row of the project's own that those benches serve is met there, at worst 40.4 dB of image rejection over temperature (slow MOS at 1.32 V, -40 C), 73.0 degrees of buffer phase margin (slow MOS with bcs passives), 117.7 nA of off current, 121.0 nA with the CMOS pins at vdd/2 and en low, 229.0 uA with them at vdd/2 and en high, 117.8 nA 100 us after en is let go, and 61.9 ohm of side switch. Two rows read as missed there. idd_off_typical does only because signoff sim applies that tt row to every crossing corner, as the record says. The stretch row on phase (at most 0.5 degree off) misses at three crossings, at worst 90.75 degrees (fast MOS with wcs passives), by the trim's quantisation as at ss.
 
 ## Use
 
@@ -139,9 +151,9 @@ Other targets are `make layout` (the GDS of the whole block and of each leaf, an
 
 | Folder | Contents |
 |---|---|
-| `design/` | one SPICE subcircuit a block: opamp, cap_bank, core, feedback, summer, bias_tree, side_select and the top rakwa, the top's estimated wires (top_wires.sp) and the port-only module (rakwa.sv) |
-| `layout/` | KLayout scripts of the top cell and every leaf (core with opamp, bank and r1, feedback, summer, bias_tree, side_select), the LEF writer and the picture script |
-| `benches/` | plain ngspice decks: opamp (open loop), stability (Tian's loop gain in place), cap_bank (the bank's loss at four codes), off (supply current with en low), wake (wake-up from power-down), side_switch (the side select's routes), noise and offset (for the datasheet) |
+| `design/` | one SPICE subcircuit a block: opamp, cap_bank, core, feedback, summer, bias_tree, side_select, control and the top rakwa, the top's estimated wires (top_wires.sp) and the port-only module (rakwa.sv) |
+| `layout/` | KLayout scripts of the top cell and every leaf (core with opamp, bank and r1, feedback, summer, bias_tree, side_select, control), the LEF writer and the picture script |
+| `benches/` | plain ngspice decks: opamp (open loop), stability (Tian's loop gain in place), cap_bank (the bank's loss at four codes), off (supply current with en low), wake (wake-up from power-down), pins (supply current with the CMOS pins at mid-rail and with en open), side_switch (the side select's routes), noise and offset (for the datasheet) |
 | `model/` | the Verilog-A model |
 | `rakwa/` | the measurement package, the fit of the model, the datasheet generator with its template, the wake bench's post script, the load sweep's record, and the trim, channel and model benches, which are command benches |
 | `signoff/` | the configurations of the specification's rows (rakwa), the whole drawn block (macro) and the drawn core (core), their locked rows and the pending list |

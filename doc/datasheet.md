@@ -10,7 +10,8 @@ in_i ──1k──▶ ┌─────────┐ ──▶ all-pass: R1,
              │ straight │          ▲ trim[4:0]                                 ├──▶ summer: 3 × 100k, op-amp ──▶ out
 in_q ──1k──▶ │ or cross │ ──▶ inverting buffer: Rin, Rf, op-amp ────────buf──┘          ▲ vcm
              └─────────┘ ◀── side
-ibias ─────▶ bias tree ──▶ one 5 uA current to each op-amp       en ──▶ bias tree and every op-amp
+ibias ─────▶ bias tree ──▶ one 5 uA current to each op-amp
+en, side, trim[4:0] ──▶ control leaf ──▶ rail levels to the bias tree, every op-amp, the bank and the side select
 ```
 
 ## Pins
@@ -31,6 +32,14 @@ ibias ─────▶ bias tree ──▶ one 5 uA current to each op-amp    
 | `out` | output | analog | vcm plus the offset, into 2 pF and 100 kohm to vcm | IF output with the image removed |
 | `vdd` | supply | power | 1.08 to 1.32 V | supply |
 | `vss` | supply | ground | 0 V | ground |
+
+Only the control leaf sees the CMOS pins. Each pin other than en enters a NAND gate with en, so with en low no pin level draws current from vdd and the blocks see fixed rail levels. The currents below are from the wake-up run at each corner, with the pin driven high and en high.
+
+| CMOS pin | Levels | Left open | Input current, driven high | In power-down (en low) |
+|---|---|---|---|---|
+| `en` | 0 or vdd | pulled to vss by about 1 Mohm, so the IP powers down | 1.10 uA at tt, 0.68 (ss) to 1.84 (ff) (the pull-down) | low: every op-amp's bias line at vdd, the bias pin opened, the mirror gates at vss |
+| `trim0` to `trim4` | 0 or vdd, held | no defined level; with en low no level draws supply current, with en high a level near vdd/2 draws current in one gate of the control leaf | 0.10 nA at tt, 0.01 (ss) to 0.89 (ff) (gate leakage, trim0) | ignored: every bank bit off |
+| `side` | 0 or vdd | no defined level; with en low no level draws supply current, with en high a level near vdd/2 draws current in one gate of the control leaf | gate leakage, as a trim pin | ignored: the straight routes on |
 
 ## Operating conditions
 
@@ -54,7 +63,7 @@ Every figure below was simulated under these conditions, at the corners of the s
 
 ## Electrical characteristics
 
-Minimum and maximum are taken over the corners (and temperatures where the conditions name them), with the place of each in parentheses, and typical is tt at 27 C. For mismatch rows, typical is the mean and the bounds are the mean and 3 sigma. In the netlist column, "extracted leaves" means every drawn leaf (core, feedback networks, summer, bias tree, side select) from its own extracted layout, with the top level from its schematic and the top's wires estimated from the whole extraction, "extracted core" the core alone from its extracted layout with the other blocks from their schematics, "op-amp schematic" the op-amp alone, and "schematic" the bench's blocks from their schematics. The whole block extracted as one cell has its own rows under Area. The sign-off column gives the row's status in the last sign-off run, and the run column names the run (see Runs).
+Minimum and maximum are taken over the corners (and temperatures where the conditions name them), with the place of each in parentheses, and typical is tt at 27 C. For mismatch rows, typical is the mean and the bounds are the mean and 3 sigma. In the netlist column, "extracted leaves" means every drawn leaf (control leaf, core, feedback networks, summer, bias tree, side select) from its own extracted layout, with the top level from its schematic and the top's wires estimated from the whole extraction, "extracted core" the core alone from its extracted layout with the other blocks from their schematics, "op-amp schematic" the op-amp alone, and "schematic" the bench's blocks from their schematics. The whole block extracted as one cell has its own rows under Area. The sign-off column gives the row's status in the last sign-off run, and the run column names the run (see Runs).
 
 ### Phase and image rejection (1 MHz)
 
@@ -64,9 +73,9 @@ Minimum and maximum are taken over the corners (and temperatures where the condi
 | Image rejection before trim | 27 C, code 13 | 19.9 (ff) | 60.1 | 60.1 (tt) | dB |  |  | extracted leaves | sign-off |
 | I/Q phase error after trim | 27 C, code picked at 27 C | 0.23 (ff, 27 C) | 0.38 | 0.72 (ss, 27 C) | deg | -1.5 to 1.5 | met | extracted leaves | sign-off |
 | Image rejection after trim | 27 C, code picked at 27 C | 47.1 (ss, 27 C) | 60.1 | 60.1 (tt, 27 C) | dB | at least 35 | met | extracted leaves | sign-off |
-| Image rejection over temperature | -40, 27 and 85 C, code picked at 27 C | 40.6 (ss, -40 C) | 60.1 | 60.1 (tt, 27 C) | dB | at least 30 | met | extracted leaves | sign-off |
-| Path gain mismatch | 27 C, tt, 30 mismatch samples | -0.558 (mean - 3 sigma) | -0.065 | 0.428 (mean + 3 sigma) | % | -1 to 1 (mean and 3 sigma) | met | extracted leaves | sign-off |
-| Image rejection over mismatch (stretch) | 27 C, tt, 30 mismatch samples, least, mean and greatest | 50.6 (tt, sample 17) | 59.1 | 68.7 (tt, sample 19) | dB | at least 40 | met (stretch) | extracted leaves | sign-off |
+| Image rejection over temperature | -40, 27 and 85 C, code picked at 27 C | 40.7 (ss, -40 C) | 60.1 | 60.1 (tt, 27 C) | dB | at least 30 | met | extracted leaves | sign-off |
+| Path gain mismatch | 27 C, tt, 30 mismatch samples | -0.528 (mean - 3 sigma) | -0.026 | 0.477 (mean + 3 sigma) | % | -1 to 1 (mean and 3 sigma) | met | extracted leaves | sign-off |
+| Image rejection over mismatch (stretch) | 27 C, tt, 30 mismatch samples, least, mean and greatest | 53.6 (tt, sample 9) | 60.1 | 75.7 (tt, sample 17) | dB | at least 40 | met (stretch) | extracted leaves | sign-off |
 | All-pass to buffer magnitude ratio flatness | 0.5 to 2 MHz, -40, 27 and 85 C | 0.069 (ff, -40 C) | 0.078 | 0.094 (ss, 85 C) | dB | at most 0.15 | met | extracted leaves | sign-off |
 
 ### Op-amps
@@ -87,24 +96,28 @@ Minimum and maximum are taken over the corners (and temperatures where the condi
 | Image rejection, wanted and image tones | 40 mV tones, corner temperature, code picked at 27 C | 40.6 (ss) | 60.3 | 60.3 (tt) | dB | at least 30 | met | extracted leaves | sign-off |
 | Supply current | en high, bias reference included, corner temperature | 180 (ss) | 192 | 200 (ff) | uA | at most 330 at tt | met | extracted leaves | sign-off |
 | Output offset, no mismatch | code picked at 27 C, transient mean | 0.26 (ss) | 0.35 | 0.49 (ff) | mV |  |  | extracted leaves | sign-off |
-| Output offset over mismatch | tt, 27 C, code 13, 200 samples, operating point | -8.05 (mean - 3 sigma) | 0.29 | 8.63 (mean + 3 sigma) | mV |  |  | extracted leaves | offset |
+| Output offset over mismatch | tt, 27 C, code 13, 200 samples, operating point | -8.75 (mean - 3 sigma) | 0.11 | 8.97 (mean + 3 sigma) | mV |  |  | extracted leaves | offset |
 
 ### Power-down
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Sign-off | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| Supply current from vdd, powered down | en low, bias generator on, corner temperature | 0.3 (ss) | 4.4 | 128.1 (ff) | nA | at most 200 | met | extracted leaves | sign-off |
-| Supply current from vdd, powered down, at typical | en low, bias generator on, tt, 27 C | 4.4 (tt) | 4.4 | 4.4 (tt) | nA | at most 10 | met | extracted leaves | sign-off |
+| Supply current from vdd, powered down | en low, bias generator on, corner temperature | 0.4 (ss) | 5.3 | 141.6 (ff) | nA | at most 200 | met | extracted leaves | sign-off |
+| Supply current from vdd, powered down, at typical | en low, bias generator on, tt, 27 C | 5.3 (tt) | 5.3 | 5.3 (tt) | nA | at most 10 | met | extracted leaves | sign-off |
 | Wake-up time | en rising until every whole-cycle amplitude of out stays within 1% of its final value, corner temperature | 1.60 (ff) | 1.70 | 1.70 (tt) | us | at most 5 | met | extracted leaves | sign-off |
+| Tone at out, powered down | en low, 40 mV wanted and image tones on in_i and in_q as in the wake-up run, 1 MHz amplitude over the off window, corner temperature | 3.16 (ss) | 4.03 | 4.74 (ff) | mV |  |  | extracted leaves | sign-off |
+| Supply current from vdd, powered down, pins at mid-rail | en low, trim0 to trim4 and side at vdd/2, corner temperature | 0.4 (ss) | 5.5 | 144.8 (ff) | nA | at most 200 | met | extracted leaves | sign-off |
+| Supply current, pins at mid-rail | en high, trim0 to trim4 and side at vdd/2, bias reference included, corner temperature | 182 (ss) | 202 | 224 (ff) | uA | at most 330 | met | extracted leaves | sign-off |
+| Supply current from vdd, en open | en let go from vdd/2, 100 us later, other pins driven, corner temperature | 0.4 (ss) | 5.4 | 141.6 (ff) | nA | at most 200 | met | extracted leaves | sign-off |
 
 ### Image-side select
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Sign-off | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| Image rejection after trim, side high | 27 C, code picked at 27 C, tone below the LO kept | 47.2 (ss, 27 C) | 60.2 | 60.2 (tt, 27 C) | dB | at least 35 | met | extracted leaves | sign-off |
-| Image rejection, side high, wanted and image tones | 40 mV tones exchanged, tt, 27 C, code picked at 27 C | 60.4 (tt) | 60.4 | 60.4 (tt) | dB | at least 35 | met | extracted leaves | sign-off |
+| Image rejection after trim, side high | 27 C, code picked at 27 C, tone below the LO kept | 47.1 (ss, 27 C) | 60.1 | 60.1 (tt, 27 C) | dB | at least 35 | met | extracted leaves | sign-off |
+| Image rejection, side high, wanted and image tones | 40 mV tones exchanged, tt, 27 C, code picked at 27 C | 60.3 (tt) | 60.3 | 60.3 (tt) | dB | at least 35 | met | extracted leaves | sign-off |
 | Side-select route on-resistance | each route at 0.27 and 0.43 V, corner temperature | 11.1 (ff) | 17.6 | 61.9 (ss) | ohm | at most 100 | met | schematic | sign-off |
-| Side-select route off resistance | each route that is off, at 0.27 and 0.43 V, corner temperature | 498 (ff) | 96,772 | 91,084,600 (ss) | Mohm | at least 10 | met | schematic | sign-off |
+| Side-select route off resistance | each route that is off, at 0.27 and 0.43 V, corner temperature | 498 (ff) | 96,994 | 91,988,700 (ss) | Mohm | at least 10 | met | schematic | sign-off |
 
 ### Trim
 
@@ -131,10 +144,10 @@ These rows run the trim bench at 27 C on the whole block extracted as one cell (
 
 | Row | Condition | Sign-off | Figure |
 |---|---|---|---|
-| macro_irr_trimmed | Image rejection at 1 MHz and 27 C after trim, every corner, on the extracted whole block | pass | 47.105 dB (at least 35) at ss temp=27; 3 values from 47.105 to 60.57 |
-| macro_gain_error | Path gain mismatch at 1 MHz and 27 C after trim, every corner, on the extracted whole block | pass | 0.438094 % (at least -0.6, at most 0.6) at ss temp=27; 3 values from -0.42498 to 0.43809 |
+| macro_irr_trimmed | Image rejection at 1 MHz and 27 C after trim, every corner, on the extracted whole block | pass | 47.1085 dB (at least 35) at ss temp=27; 3 values from 47.108 to 60.587 |
+| macro_gain_error | Path gain mismatch at 1 MHz and 27 C after trim, every corner, on the extracted whole block | pass | 0.437941 % (at least -0.6, at most 0.6) at ss temp=27; 3 values from -0.42508 to 0.43794 |
 | macro_phase_trimmed | I/Q phase difference at 1 MHz after trim at 27 C, every corner, on the extracted whole block | pass | 90.7095 deg (at least 88.5, at most 91.5) at ss temp=27; 3 values from 90.23 to 90.71 |
-| macro_flatness | All-pass to buffer path magnitude ratio within 0.15 dB from 0.5 to 2 MHz at 27 C, on the extracted whole block | pass | 0.0916668 dB (at most 0.15) at ss temp=27; 3 values from 0.070648 to 0.091667 |
+| macro_flatness | All-pass to buffer path magnitude ratio within 0.15 dB from 0.5 to 2 MHz at 27 C, on the extracted whole block | pass | 0.0916627 dB (at most 0.15) at ss temp=27; 3 values from 0.070648 to 0.091663 |
 
 ### Views
 
@@ -164,13 +177,13 @@ The integrated figure is the trapezoid sum of the power density over 0.5 to 2 MH
 
 ## Output offset
 
-The untrimmed output offset, v(out) - v(vcm), is taken from the operating point with both inputs at vcm through their 1 kohm sources and code 13, at tt and 27 C, over N = 200 mismatch samples with the kit's mismatch models and signoff's fixed seeds (run `offset`, extracted leaves). A sample whose operating point fails fails its run, and the datasheet is then not built. The mean is 0.290 mV and sigma 2.782 mV, so mean and 3 sigma span -8.05 to 8.63 mV. The channel bench's transient gives the offset without mismatch at each corner (Whole channel above).
+The untrimmed output offset, v(out) - v(vcm), is taken from the operating point with both inputs at vcm through their 1 kohm sources and code 13, at tt and 27 C, over N = 200 mismatch samples with the kit's mismatch models and signoff's fixed seeds (run `offset`, extracted leaves). A sample whose operating point fails fails its run, and the datasheet is then not built. The mean is 0.108 mV and sigma 2.953 mV, so mean and 3 sigma span -8.75 to 8.97 mV. The channel bench's transient gives the offset without mismatch at each corner (Whole channel above).
 
 ## Image rejection
 
 ![Image rejection against frequency](datasheet/irr_frequency.png)
 
-The transistor curve is the trim bench's AC search at tt, 27 C and its picked code 13 (sign-off run, `search_13_i.txt` and `_q.txt`), with H_I = out/v_i and H_Q = out/v_q. The model curves are the mean and the mean less 3 sigma over 1000 mismatch draws of the model at tt and code 13, from the model results (marked as model results). The all-pass is at 90 degrees near 1 MHz only, so the transistor curve falls to 9.5 dB at 0.5 MHz and 9.4 dB at 2 MHz.
+The transistor curve is the trim bench's AC runs at tt, 27 C and its picked code 13 (sign-off run): every 25 kHz from 0.75 to 1.35 MHz from the band run (`side_high/band_i.txt` and `_q.txt`), and every 125 kHz outside that band from the search (`search_13_i.txt` and `_q.txt`), with H_I = out/v_i and H_Q = out/v_q. The model curves are the mean and the mean less 3 sigma over 1000 mismatch draws of the model at tt and code 13, from the model results (marked as model results). The all-pass is at 90 degrees near 1 MHz only, so the transistor curve falls to 9.5 dB at 0.5 MHz and 9.4 dB at 2 MHz.
 
 ![Image rejection against temperature](datasheet/irr_temperature.png)
 
@@ -179,7 +192,7 @@ The temperature curves come from run `temperature`, the trim bench at each corne
 | Corner | Code | -40 C | -10 C | 27 C | 55 C | 85 C |
 |---|---|---|---|---|---|---|
 | tt | 13 | 44.5 dB | 48.1 dB | 60.1 dB | 55.8 dB | 46.6 dB |
-| ss | 2 | 40.6 dB | 42.8 dB | 47.1 dB | 52.2 dB | 50.7 dB |
+| ss | 2 | 40.7 dB | 42.8 dB | 47.1 dB | 52.2 dB | 50.7 dB |
 | ff | 28 | 45.7 dB | 49.1 dB | 53.1 dB | 49.2 dB | 44.4 dB |
 
 ## Trimming

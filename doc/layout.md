@@ -17,8 +17,11 @@ The block is 219.5 by 257.85 um (56,598 um2, the rakwa.area_um2 figure of `signo
 | feedback networks | `layout/feedback.py` | 39.16, 182.35 | 158.07 by 67.84 |
 | side select | `layout/side_select.py` | 16.70, 184.35 | 18.30 by 26.39 |
 | bias tree | `layout/bias_tree.py` | 7.18, 213.85 | 27.82 by 22.00 |
+| control leaf | `layout/control.py` | 19.15, 7.85 | 13.65 by 53.60 |
 
-The core sits at the bottom with its bank's trim pads on the south edge. The summer fills the empty lower right corner of the core's bounding box, below R1's in_i wire and beside R1, and reaches past the core's east edge to the output pin. The feedback networks lie above the core, placed so that their ap_inn pad is straight above the core's ap_inn port, and their other pads are within 4.1 um of the core's ports below them. A channel of nine Metal3 tracks runs between the core and the networks, with Metal4 risers from the ports. The side select is placed next to the networks' inputs on the west, and the bias tree above it.
+The core sits at the bottom, with its bank's trim ports near its south edge. The summer fills the empty lower right corner of the core's bounding box, below R1's in_i wire and beside R1, and reaches past the core's east edge to the output pin. The feedback networks lie above the core, placed so that their ap_inn pad is straight above the core's ap_inn port, and their other pads are within 4.1 um of the core's ports below them. A channel of eight Metal3 tracks runs between the core and the networks, with Metal4 risers from the ports. The side select is placed next to the networks' inputs on the west, and the bias tree above it.
+
+The control leaf sits west of the core, right above the CMOS pins on the south edge, and no other leaf sees a pin. Its five rail-level trim bits run east on Metal4 below the core to the core's trim ports. enable and enable_b rise on Metal4 up the west side, past the side select, to the bias tree, and enable meets its channel track to the core and the summer on the way. side_hi and side_lo rise to the side select's two gate pads. The en pull-down is a serpentine of eight rhigh units (0.5 by 42 um) above the leaf's gates.
 
 ap_inn is one Metal4 riser of about 15 um from the core into the networks, since each fF on it costs about 0.031% of the all-pass gain. The whole extraction puts 0.9 fF of top-level wire on ap_inn and 1.2 fF on buf_inn. ap_in, which the 1 kohm source drives, goes to the networks from the side select and round the east side of the core to R1's end, 21 fF in all. The summer's amplifier output is its own port, joined to out by one Metal3 wire in the top cell.
 
@@ -30,8 +33,7 @@ vss and vdd run as two TopMetal1 rings (2 um wide, vss outside) with a pin on ev
 |---|---|---|
 | in_i, in_q | west | Metal3 |
 | out | east | Metal3 |
-| trim0 to trim4 | south | Metal3 |
-| en, side | south | Metal4 |
+| trim0 to trim4, en, side | south | Metal3 |
 | ibias | north | Metal3 |
 | vcm | north | Metal4 |
 | vdd, vss | every side | TopMetal1 |
@@ -50,6 +52,7 @@ The LEF abstract gives each pin on its own net's metal and covers every other pi
 - Summer resistors: the two inputs and the feedback resistor are one row of 30 units in the order ABC CBA repeated five times, with a dummy at each end.
 - Bias tree: the diode and the three mirror outputs (4/12 um) are one row in the same orientation, with a tied-off dummy at each end.
 - Side select: the four 100/0.13 um routes are two rows of two, mirrored about shared gate bars, so both routes that feed each op-amp input are drawn alike.
+- Control leaf: the six pin gates (a NAND with enable and an inverter, every device 0.3/0.5 um) sit in two rows of shared diffusion under one NWell. Nothing in it needs to match.
 
 Every dummy has all of its terminals on one net, so LVS drops it and the schematics need no line for it.
 

@@ -15,6 +15,12 @@ $diagram
 |---|---|---|---|---|
 $pin_lines
 
+Only the control leaf sees the CMOS pins. Each pin other than en enters a NAND gate with en, so with en low no pin level draws current from vdd and the blocks see fixed rail levels. The currents below are from the wake-up run at each corner, with the pin driven high and en high.
+
+| CMOS pin | Levels | Left open | Input current, driven high | In power-down (en low) |
+|---|---|---|---|---|
+$cmos_lines
+
 ## Operating conditions
 
 Every figure below was simulated under these conditions, at the corners of the second table. The bench circuit is that of the trim and channel benches.
@@ -35,7 +41,7 @@ $corner_lines
 
 ## Electrical characteristics
 
-Minimum and maximum are taken over the corners (and temperatures where the conditions name them), with the place of each in parentheses, and typical is tt at 27 C. For mismatch rows, typical is the mean and the bounds are the mean and 3 sigma. In the netlist column, "extracted leaves" means every drawn leaf (core, feedback networks, summer, bias tree, side select) from its own extracted layout, with the top level from its schematic and the top's wires estimated from the whole extraction, "extracted core" the core alone from its extracted layout with the other blocks from their schematics, "op-amp schematic" the op-amp alone, and "schematic" the bench's blocks from their schematics. The whole block extracted as one cell has its own rows under Area. The sign-off column gives the row's status in the last sign-off run, and the run column names the run (see Runs).
+Minimum and maximum are taken over the corners (and temperatures where the conditions name them), with the place of each in parentheses, and typical is tt at 27 C. For mismatch rows, typical is the mean and the bounds are the mean and 3 sigma. In the netlist column, "extracted leaves" means every drawn leaf (control leaf, core, feedback networks, summer, bias tree, side select) from its own extracted layout, with the top level from its schematic and the top's wires estimated from the whole extraction, "extracted core" the core alone from its extracted layout with the other blocks from their schematics, "op-amp schematic" the op-amp alone, and "schematic" the bench's blocks from their schematics. The whole block extracted as one cell has its own rows under Area. The sign-off column gives the row's status in the last sign-off run, and the run column names the run (see Runs).
 
 ### Phase and image rejection (1 MHz)
 
@@ -119,7 +125,7 @@ The untrimmed output offset, v(out) - v(vcm), is taken from the operating point 
 
 ![Image rejection against frequency](datasheet/$frequency_plot)
 
-The transistor curve is the trim bench's AC search at tt, 27 C and its picked code $sweep_code (sign-off run, `search_${sweep_code}_i.txt` and `_q.txt`), with H_I = out/v_i and H_Q = out/v_q. The model curves are the mean and the mean less 3 sigma over $model_draws mismatch draws of the model at $model_corner and code $model_code, from the model results (marked as model results). The all-pass is at 90 degrees near 1 MHz only, so the transistor curve falls to $irr_band_low dB at $band_low MHz and $irr_band_high dB at $band_high MHz.
+The transistor curve is the trim bench's AC runs at tt, 27 C and its picked code $sweep_code (sign-off run): every 25 kHz from 0.75 to 1.35 MHz from the band run (`side_high/band_i.txt` and `_q.txt`), and every 125 kHz outside that band from the search (`search_${sweep_code}_i.txt` and `_q.txt`), with H_I = out/v_i and H_Q = out/v_q. The model curves are the mean and the mean less 3 sigma over $model_draws mismatch draws of the model at $model_corner and code $model_code, from the model results (marked as model results). The all-pass is at 90 degrees near 1 MHz only, so the transistor curve falls to $irr_band_low dB at $band_low MHz and $irr_band_high dB at $band_high MHz.
 
 ![Image rejection against temperature](datasheet/$temperature_plot)
 

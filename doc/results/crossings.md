@@ -15,42 +15,42 @@ idd_off_typical holds the off current at tt alone (at most 10 nA). signoff sim a
 | ss_bcs | ss | 1.08 V | -40 C | bcs |
 
 ```
-trim ss_hot temp=27: code=2, codes_below=2, codes_above=29, phase_deg=90.716, irr_db=47.11, gain_error_pct=0.4211, flatness_db=0.091196, phase_untrimmed_deg=79.896, irr_untrimmed_db=20.857, irr_side_high_db=47.166, gmin_reruns=0
-trim ss_high temp=27: code=2, codes_below=2, codes_above=29, phase_deg=90.749, irr_db=46.594, gain_error_pct=0.43261, flatness_db=0.091056, phase_untrimmed_deg=79.927, irr_untrimmed_db=20.882, irr_side_high_db=46.641, gmin_reruns=0
-trim ff_low temp=27: code=28, codes_below=28, codes_above=3, phase_deg=90.215, irr_db=52.661, gain_error_pct=-0.46029, flatness_db=0.073184, phase_untrimmed_deg=101.83, irr_untrimmed_db=19.895, irr_side_high_db=52.567, gmin_reruns=0
-trim ff_cold temp=27: code=28, codes_below=28, codes_above=3, phase_deg=90.235, irr_db=53.058, gain_error_pct=-0.44279, flatness_db=0.070178, phase_untrimmed_deg=101.85, irr_untrimmed_db=19.881, irr_side_high_db=52.963, gmin_reruns=0
-trim ff_wcs temp=27: code=2, codes_below=2, codes_above=29, phase_deg=90.751, irr_db=46.606, gain_error_pct=0.42068, flatness_db=0.090234, phase_untrimmed_deg=79.918, irr_untrimmed_db=20.874, irr_side_high_db=46.658, gmin_reruns=0
-trim ss_bcs temp=27: code=28, codes_below=28, codes_above=3, phase_deg=90.212, irr_db=52.685, gain_error_pct=-0.45849, flatness_db=0.074742, phase_untrimmed_deg=101.81, irr_untrimmed_db=19.907, irr_side_high_db=52.59, gmin_reruns=0
-trim ss_hot temp=-40: code=2, codes_below=2, codes_above=29, phase_deg=91.314, irr_db=40.647, gain_error_pct=0.39934, flatness_db=0.089433, phase_untrimmed_deg=80.487, irr_untrimmed_db=21.366, irr_side_high_db=40.667, gmin_reruns=0
-trim ss_hot temp=85: code=2, codes_below=2, codes_above=29, phase_deg=90.045, irr_db=50.688, gain_error_pct=0.43683, flatness_db=0.094403, phase_untrimmed_deg=79.235, irr_untrimmed_db=20.319, irr_side_high_db=50.696, gmin_reruns=0
-trim ss_high temp=-40: code=2, codes_below=2, codes_above=29, phase_deg=91.348, irr_db=40.387, gain_error_pct=0.40744, flatness_db=0.088977, phase_untrimmed_deg=80.517, irr_untrimmed_db=21.392, irr_side_high_db=40.406, gmin_reruns=1
-trim ss_high temp=85: code=2, codes_below=2, codes_above=29, phase_deg=90.082, irr_db=51.08, gain_error_pct=0.45297, flatness_db=0.094797, phase_untrimmed_deg=79.27, irr_untrimmed_db=20.345, irr_side_high_db=51.102, gmin_reruns=0
-trim ff_low temp=-40: code=28, codes_below=28, codes_above=3, phase_deg=90.773, irr_db=45.868, gain_error_pct=-0.4606, flatness_db=0.071196, phase_untrimmed_deg=102.37, irr_untrimmed_db=19.497, irr_side_high_db=45.877, gmin_reruns=0
-trim ff_low temp=85: code=28, codes_below=28, codes_above=3, phase_deg=89.585, irr_db=44.091, gain_error_pct=-0.46339, flatness_db=0.077647, phase_untrimmed_deg=101.22, irr_untrimmed_db=20.371, irr_side_high_db=44.052, gmin_reruns=0
-trim ff_cold temp=-40: code=28, codes_below=28, codes_above=3, phase_deg=90.792, irr_db=45.684, gain_error_pct=-0.445, flatness_db=0.069224, phase_untrimmed_deg=102.39, irr_untrimmed_db=19.483, irr_side_high_db=45.691, gmin_reruns=0
-trim ff_cold temp=85: code=28, codes_below=28, codes_above=3, phase_deg=89.606, irr_db=44.38, gain_error_pct=-0.44263, flatness_db=0.073844, phase_untrimmed_deg=101.24, irr_untrimmed_db=20.354, irr_side_high_db=44.342, gmin_reruns=0
-trim ff_wcs temp=-40: code=2, codes_below=2, codes_above=29, phase_deg=91.339, irr_db=40.461, gain_error_pct=0.39594, flatness_db=0.088348, phase_untrimmed_deg=80.501, irr_untrimmed_db=21.378, irr_side_high_db=40.481, gmin_reruns=0
-trim ff_wcs temp=85: code=2, codes_below=2, codes_above=29, phase_deg=90.089, irr_db=51.33, gain_error_pct=0.44251, flatness_db=0.094246, phase_untrimmed_deg=79.264, irr_untrimmed_db=20.341, irr_side_high_db=51.351, gmin_reruns=0
-trim ss_bcs temp=-40: code=28, codes_below=28, codes_above=3, phase_deg=90.772, irr_db=45.887, gain_error_pct=-0.45572, flatness_db=0.07222, phase_untrimmed_deg=102.36, irr_untrimmed_db=19.504, irr_side_high_db=45.895, gmin_reruns=0
-trim ss_bcs temp=85: code=28, codes_below=28, codes_above=3, phase_deg=89.576, irr_db=43.993, gain_error_pct=-0.46758, flatness_db=0.079847, phase_untrimmed_deg=101.19, irr_untrimmed_db=20.389, irr_side_high_db=43.954, gmin_reruns=0
-stability ss_hot temp=-40: crossover_ap=1.1767e+07, lag_ap=-91.358, pm_allpass_deg=88.642, crossover_allpass_mhz=11.767, crossover_buf=1.3489e+07, lag_buf=-91.461, pm_buffer_deg=88.539, crossover_buffer_mhz=13.489, crossover_sum=1.2738e+07, lag_sum=-101.95, pm_summer_deg=78.053, crossover_summer_mhz=12.738
-stability ss_hot temp=27: crossover_ap=9.4251e+06, lag_ap=-95.956, pm_allpass_deg=84.044, crossover_allpass_mhz=9.4251, crossover_buf=1.0675e+07, lag_buf=-96.435, pm_buffer_deg=83.565, crossover_buffer_mhz=10.675, crossover_sum=1.0129e+07, lag_sum=-104.38, pm_summer_deg=75.62, crossover_summer_mhz=10.129
-stability ss_hot temp=85: crossover_ap=7.9916e+06, lag_ap=-99.32, pm_allpass_deg=80.68, crossover_allpass_mhz=7.9916, crossover_buf=8.9911e+06, lag_buf=-100.06, pm_buffer_deg=79.943, crossover_buffer_mhz=8.9911, crossover_sum=8.4863e+06, lag_sum=-106.22, pm_summer_deg=73.783, crossover_summer_mhz=8.4863
-stability ss_high temp=-40: crossover_ap=1.2651e+07, lag_ap=-89.976, pm_allpass_deg=90.024, crossover_allpass_mhz=12.651, crossover_buf=1.4582e+07, lag_buf=-89.982, pm_buffer_deg=90.018, crossover_buffer_mhz=14.582, crossover_sum=1.3696e+07, lag_sum=-101.39, pm_summer_deg=78.608, crossover_summer_mhz=13.696
-stability ss_high temp=27: crossover_ap=9.9979e+06, lag_ap=-95.013, pm_allpass_deg=84.987, crossover_allpass_mhz=9.9979, crossover_buf=1.1361e+07, lag_buf=-95.439, pm_buffer_deg=84.561, crossover_buffer_mhz=11.361, crossover_sum=1.0759e+07, lag_sum=-104.16, pm_summer_deg=75.841, crossover_summer_mhz=10.759
-stability ss_high temp=85: crossover_ap=8.4297e+06, lag_ap=-98.579, pm_allpass_deg=81.421, crossover_allpass_mhz=8.4297, crossover_buf=9.5065e+06, lag_buf=-99.286, pm_buffer_deg=80.714, crossover_buffer_mhz=9.5065, crossover_sum=8.9716e+06, lag_sum=-106.17, pm_summer_deg=73.827, crossover_summer_mhz=8.9716
-stability ff_low temp=-40: crossover_ap=1.3653e+07, lag_ap=-98.083, pm_allpass_deg=81.917, crossover_allpass_mhz=13.653, crossover_buf=1.5896e+07, lag_buf=-98.994, pm_buffer_deg=81.006, crossover_buffer_mhz=15.896, crossover_sum=1.3853e+07, lag_sum=-111.83, pm_summer_deg=68.171, crossover_summer_mhz=13.853
-stability ff_low temp=27: crossover_ap=1.1043e+07, lag_ap=-102.03, pm_allpass_deg=77.972, crossover_allpass_mhz=11.043, crossover_buf=1.2711e+07, lag_buf=-103.22, pm_buffer_deg=76.781, crossover_buffer_mhz=12.711, crossover_sum=1.1206e+07, lag_sum=-113.84, pm_summer_deg=66.157, crossover_summer_mhz=11.206
-stability ff_low temp=85: crossover_ap=9.3912e+06, lag_ap=-105.02, pm_allpass_deg=74.981, crossover_allpass_mhz=9.3912, crossover_buf=1.0739e+07, lag_buf=-106.41, pm_buffer_deg=73.586, crossover_buffer_mhz=10.739, crossover_sum=9.4736e+06, lag_sum=-115.4, pm_summer_deg=64.597, crossover_summer_mhz=9.4736
-stability ff_cold temp=-40: crossover_ap=1.4436e+07, lag_ap=-97.142, pm_allpass_deg=82.858, crossover_allpass_mhz=14.436, crossover_buf=1.6871e+07, lag_buf=-97.998, pm_buffer_deg=82.002, crossover_buffer_mhz=16.871, crossover_sum=1.4617e+07, lag_sum=-111.46, pm_summer_deg=68.537, crossover_summer_mhz=14.617
-stability ff_cold temp=27: crossover_ap=1.1584e+07, lag_ap=-101.36, pm_allpass_deg=78.638, crossover_allpass_mhz=11.584, crossover_buf=1.3363e+07, lag_buf=-102.53, pm_buffer_deg=77.474, crossover_buffer_mhz=13.363, crossover_sum=1.1747e+07, lag_sum=-113.72, pm_summer_deg=66.275, crossover_summer_mhz=11.747
-stability ff_cold temp=85: crossover_ap=9.7986e+06, lag_ap=-104.52, pm_allpass_deg=75.483, crossover_allpass_mhz=9.7986, crossover_buf=1.122e+07, lag_buf=-105.9, pm_buffer_deg=74.101, crossover_buffer_mhz=11.22, crossover_sum=9.8843e+06, lag_sum=-115.42, pm_summer_deg=64.577, crossover_summer_mhz=9.8843
-stability ff_wcs temp=-40: crossover_ap=1.2421e+07, lag_ap=-90.037, pm_allpass_deg=89.963, crossover_allpass_mhz=12.421, crossover_buf=1.4349e+07, lag_buf=-90.028, pm_buffer_deg=89.972, crossover_buffer_mhz=14.349, crossover_sum=1.341e+07, lag_sum=-101.2, pm_summer_deg=78.798, crossover_summer_mhz=13.41
-stability ff_wcs temp=27: crossover_ap=9.8972e+06, lag_ap=-94.949, pm_allpass_deg=85.051, crossover_allpass_mhz=9.8972, crossover_buf=1.1267e+07, lag_buf=-95.362, pm_buffer_deg=84.638, crossover_buffer_mhz=11.267, crossover_sum=1.0628e+07, lag_sum=-104, pm_summer_deg=76.001, crossover_summer_mhz=10.628
-stability ff_wcs temp=85: crossover_ap=8.3536e+06, lag_ap=-98.518, pm_allpass_deg=81.482, crossover_allpass_mhz=8.3536, crossover_buf=9.4361e+06, lag_buf=-99.22, pm_buffer_deg=80.78, crossover_buffer_mhz=9.4361, crossover_sum=8.8741e+06, lag_sum=-106.05, pm_summer_deg=73.946, crossover_summer_mhz=8.8741
-stability ss_bcs temp=-40: crossover_ap=1.301e+07, lag_ap=-99.118, pm_allpass_deg=80.882, crossover_allpass_mhz=13.01, crossover_buf=1.5048e+07, lag_buf=-100.09, pm_buffer_deg=79.911, crossover_buffer_mhz=15.047, crossover_sum=1.323e+07, lag_sum=-112.29, pm_summer_deg=67.71, crossover_summer_mhz=13.23
-stability ss_bcs temp=27: crossover_ap=1.0557e+07, lag_ap=-102.82, pm_allpass_deg=77.182, crossover_allpass_mhz=10.557, crossover_buf=1.2096e+07, lag_buf=-104.03, pm_buffer_deg=75.965, crossover_buffer_mhz=12.097, crossover_sum=1.0722e+07, lag_sum=-113.99, pm_summer_deg=66.009, crossover_summer_mhz=10.722
-stability ss_bcs temp=85: crossover_ap=9.0143e+06, lag_ap=-105.65, pm_allpass_deg=74.352, crossover_allpass_mhz=9.0143, crossover_buf=1.0266e+07, lag_buf=-107.04, pm_buffer_deg=72.957, crossover_buffer_mhz=10.266, crossover_sum=9.0896e+06, lag_sum=-115.38, pm_summer_deg=64.618, crossover_summer_mhz=9.0895
+trim ss_hot temp=27: code=2, codes_below=2, codes_above=29, phase_deg=90.716, irr_db=47.114, gain_error_pct=0.42094, flatness_db=0.091192, phase_untrimmed_deg=79.896, irr_untrimmed_db=20.857, irr_side_high_db=47.132, gmin_reruns=0
+trim ss_high temp=27: code=2, codes_below=2, codes_above=29, phase_deg=90.749, irr_db=46.597, gain_error_pct=0.43249, flatness_db=0.091053, phase_untrimmed_deg=79.927, irr_untrimmed_db=20.881, irr_side_high_db=46.614, gmin_reruns=0
+trim ff_low temp=27: code=28, codes_below=28, codes_above=3, phase_deg=90.215, irr_db=52.658, gain_error_pct=-0.46038, flatness_db=0.073189, phase_untrimmed_deg=101.83, irr_untrimmed_db=19.895, irr_side_high_db=52.581, gmin_reruns=0
+trim ff_cold temp=27: code=28, codes_below=28, codes_above=3, phase_deg=90.235, irr_db=53.055, gain_error_pct=-0.4429, flatness_db=0.070178, phase_untrimmed_deg=101.85, irr_untrimmed_db=19.881, irr_side_high_db=52.973, gmin_reruns=0
+trim ff_wcs temp=27: code=2, codes_below=2, codes_above=29, phase_deg=90.751, irr_db=46.611, gain_error_pct=0.42051, flatness_db=0.090231, phase_untrimmed_deg=79.918, irr_untrimmed_db=20.874, irr_side_high_db=46.627, gmin_reruns=0
+trim ss_bcs temp=27: code=28, codes_below=28, codes_above=3, phase_deg=90.212, irr_db=52.683, gain_error_pct=-0.45856, flatness_db=0.074749, phase_untrimmed_deg=101.81, irr_untrimmed_db=19.907, irr_side_high_db=52.605, gmin_reruns=0
+trim ss_hot temp=-40: code=2, codes_below=2, codes_above=29, phase_deg=91.314, irr_db=40.651, gain_error_pct=0.39914, flatness_db=0.089424, phase_untrimmed_deg=80.486, irr_untrimmed_db=21.365, irr_side_high_db=40.653, gmin_reruns=1
+trim ss_hot temp=85: code=2, codes_below=2, codes_above=29, phase_deg=90.045, irr_db=50.688, gain_error_pct=0.43661, flatness_db=0.094398, phase_untrimmed_deg=79.235, irr_untrimmed_db=20.319, irr_side_high_db=50.739, gmin_reruns=0
+trim ss_high temp=-40: code=2, codes_below=2, codes_above=29, phase_deg=91.347, irr_db=40.39, gain_error_pct=0.40733, flatness_db=0.088974, phase_untrimmed_deg=80.517, irr_untrimmed_db=21.392, irr_side_high_db=40.394, gmin_reruns=0
+trim ss_high temp=85: code=2, codes_below=2, codes_above=29, phase_deg=90.082, irr_db=51.079, gain_error_pct=0.4528, flatness_db=0.094793, phase_untrimmed_deg=79.27, irr_untrimmed_db=20.345, irr_side_high_db=51.135, gmin_reruns=0
+trim ff_low temp=-40: code=28, codes_below=28, codes_above=3, phase_deg=90.773, irr_db=45.871, gain_error_pct=-0.46066, flatness_db=0.071199, phase_untrimmed_deg=102.37, irr_untrimmed_db=19.497, irr_side_high_db=45.854, gmin_reruns=0
+trim ff_low temp=85: code=28, codes_below=28, codes_above=3, phase_deg=89.585, irr_db=44.088, gain_error_pct=-0.46351, flatness_db=0.077653, phase_untrimmed_deg=101.22, irr_untrimmed_db=20.371, irr_side_high_db=44.079, gmin_reruns=0
+trim ff_cold temp=-40: code=28, codes_below=28, codes_above=3, phase_deg=90.792, irr_db=45.687, gain_error_pct=-0.44507, flatness_db=0.069224, phase_untrimmed_deg=102.39, irr_untrimmed_db=19.483, irr_side_high_db=45.672, gmin_reruns=0
+trim ff_cold temp=85: code=28, codes_below=28, codes_above=3, phase_deg=89.606, irr_db=44.377, gain_error_pct=-0.44278, flatness_db=0.073849, phase_untrimmed_deg=101.24, irr_untrimmed_db=20.355, irr_side_high_db=44.367, gmin_reruns=0
+trim ff_wcs temp=-40: code=2, codes_below=2, codes_above=29, phase_deg=91.339, irr_db=40.463, gain_error_pct=0.39582, flatness_db=0.088346, phase_untrimmed_deg=80.501, irr_untrimmed_db=21.378, irr_side_high_db=40.467, gmin_reruns=0
+trim ff_wcs temp=85: code=2, codes_below=2, codes_above=29, phase_deg=90.089, irr_db=51.329, gain_error_pct=0.44229, flatness_db=0.094242, phase_untrimmed_deg=79.264, irr_untrimmed_db=20.341, irr_side_high_db=51.387, gmin_reruns=0
+trim ss_bcs temp=-40: code=28, codes_below=28, codes_above=3, phase_deg=90.772, irr_db=45.889, gain_error_pct=-0.45583, flatness_db=0.07223, phase_untrimmed_deg=102.36, irr_untrimmed_db=19.504, irr_side_high_db=45.871, gmin_reruns=1
+trim ss_bcs temp=85: code=28, codes_below=28, codes_above=3, phase_deg=89.576, irr_db=43.992, gain_error_pct=-0.46766, flatness_db=0.079854, phase_untrimmed_deg=101.19, irr_untrimmed_db=20.389, irr_side_high_db=43.983, gmin_reruns=0
+stability ss_hot temp=-40: crossover_ap=1.1768e+07, lag_ap=-91.36, pm_allpass_deg=88.64, crossover_allpass_mhz=11.768, crossover_buf=1.3489e+07, lag_buf=-91.462, pm_buffer_deg=88.538, crossover_buffer_mhz=13.489, crossover_sum=1.2738e+07, lag_sum=-101.95, pm_summer_deg=78.055, crossover_summer_mhz=12.738
+stability ss_hot temp=27: crossover_ap=9.4254e+06, lag_ap=-95.957, pm_allpass_deg=84.043, crossover_allpass_mhz=9.4254, crossover_buf=1.0676e+07, lag_buf=-96.435, pm_buffer_deg=83.565, crossover_buffer_mhz=10.675, crossover_sum=1.013e+07, lag_sum=-104.38, pm_summer_deg=75.623, crossover_summer_mhz=10.13
+stability ss_hot temp=85: crossover_ap=7.9917e+06, lag_ap=-99.32, pm_allpass_deg=80.68, crossover_allpass_mhz=7.9917, crossover_buf=8.9912e+06, lag_buf=-100.06, pm_buffer_deg=79.943, crossover_buffer_mhz=8.9912, crossover_sum=8.4863e+06, lag_sum=-106.22, pm_summer_deg=73.785, crossover_summer_mhz=8.4863
+stability ss_high temp=-40: crossover_ap=1.2651e+07, lag_ap=-89.976, pm_allpass_deg=90.024, crossover_allpass_mhz=12.651, crossover_buf=1.4582e+07, lag_buf=-89.982, pm_buffer_deg=90.018, crossover_buffer_mhz=14.582, crossover_sum=1.3696e+07, lag_sum=-101.39, pm_summer_deg=78.61, crossover_summer_mhz=13.696
+stability ss_high temp=27: crossover_ap=9.9979e+06, lag_ap=-95.013, pm_allpass_deg=84.987, crossover_allpass_mhz=9.9979, crossover_buf=1.1361e+07, lag_buf=-95.439, pm_buffer_deg=84.561, crossover_buffer_mhz=11.361, crossover_sum=1.0759e+07, lag_sum=-104.16, pm_summer_deg=75.842, crossover_summer_mhz=10.759
+stability ss_high temp=85: crossover_ap=8.4297e+06, lag_ap=-98.579, pm_allpass_deg=81.421, crossover_allpass_mhz=8.4297, crossover_buf=9.5065e+06, lag_buf=-99.286, pm_buffer_deg=80.714, crossover_buffer_mhz=9.5065, crossover_sum=8.9716e+06, lag_sum=-106.17, pm_summer_deg=73.829, crossover_summer_mhz=8.9716
+stability ff_low temp=-40: crossover_ap=1.3653e+07, lag_ap=-98.083, pm_allpass_deg=81.917, crossover_allpass_mhz=13.653, crossover_buf=1.5896e+07, lag_buf=-98.994, pm_buffer_deg=81.006, crossover_buffer_mhz=15.896, crossover_sum=1.3853e+07, lag_sum=-111.83, pm_summer_deg=68.172, crossover_summer_mhz=13.853
+stability ff_low temp=27: crossover_ap=1.1043e+07, lag_ap=-102.03, pm_allpass_deg=77.972, crossover_allpass_mhz=11.043, crossover_buf=1.2711e+07, lag_buf=-103.22, pm_buffer_deg=76.782, crossover_buffer_mhz=12.711, crossover_sum=1.1206e+07, lag_sum=-113.84, pm_summer_deg=66.159, crossover_summer_mhz=11.206
+stability ff_low temp=85: crossover_ap=9.3912e+06, lag_ap=-105.02, pm_allpass_deg=74.981, crossover_allpass_mhz=9.3912, crossover_buf=1.0739e+07, lag_buf=-106.41, pm_buffer_deg=73.586, crossover_buffer_mhz=10.739, crossover_sum=9.4736e+06, lag_sum=-115.4, pm_summer_deg=64.599, crossover_summer_mhz=9.4736
+stability ff_cold temp=-40: crossover_ap=1.4437e+07, lag_ap=-97.142, pm_allpass_deg=82.858, crossover_allpass_mhz=14.437, crossover_buf=1.6871e+07, lag_buf=-97.998, pm_buffer_deg=82.002, crossover_buffer_mhz=16.871, crossover_sum=1.4617e+07, lag_sum=-111.46, pm_summer_deg=68.539, crossover_summer_mhz=14.617
+stability ff_cold temp=27: crossover_ap=1.1584e+07, lag_ap=-101.36, pm_allpass_deg=78.638, crossover_allpass_mhz=11.584, crossover_buf=1.3363e+07, lag_buf=-102.53, pm_buffer_deg=77.475, crossover_buffer_mhz=13.363, crossover_sum=1.1747e+07, lag_sum=-113.72, pm_summer_deg=66.277, crossover_summer_mhz=11.747
+stability ff_cold temp=85: crossover_ap=9.7987e+06, lag_ap=-104.52, pm_allpass_deg=75.483, crossover_allpass_mhz=9.7987, crossover_buf=1.122e+07, lag_buf=-105.9, pm_buffer_deg=74.102, crossover_buffer_mhz=11.22, crossover_sum=9.8843e+06, lag_sum=-115.42, pm_summer_deg=64.578, crossover_summer_mhz=9.8843
+stability ff_wcs temp=-40: crossover_ap=1.2421e+07, lag_ap=-90.037, pm_allpass_deg=89.963, crossover_allpass_mhz=12.421, crossover_buf=1.435e+07, lag_buf=-90.028, pm_buffer_deg=89.972, crossover_buffer_mhz=14.35, crossover_sum=1.341e+07, lag_sum=-101.2, pm_summer_deg=78.8, crossover_summer_mhz=13.41
+stability ff_wcs temp=27: crossover_ap=9.8973e+06, lag_ap=-94.949, pm_allpass_deg=85.051, crossover_allpass_mhz=9.8973, crossover_buf=1.1267e+07, lag_buf=-95.361, pm_buffer_deg=84.639, crossover_buffer_mhz=11.267, crossover_sum=1.0628e+07, lag_sum=-104, pm_summer_deg=76.003, crossover_summer_mhz=10.628
+stability ff_wcs temp=85: crossover_ap=8.3536e+06, lag_ap=-98.518, pm_allpass_deg=81.482, crossover_allpass_mhz=8.3536, crossover_buf=9.4362e+06, lag_buf=-99.22, pm_buffer_deg=80.78, crossover_buffer_mhz=9.4362, crossover_sum=8.8741e+06, lag_sum=-106.05, pm_summer_deg=73.948, crossover_summer_mhz=8.8741
+stability ss_bcs temp=-40: crossover_ap=1.3012e+07, lag_ap=-99.121, pm_allpass_deg=80.879, crossover_allpass_mhz=13.012, crossover_buf=1.5048e+07, lag_buf=-100.09, pm_buffer_deg=79.909, crossover_buffer_mhz=15.048, crossover_sum=1.3231e+07, lag_sum=-112.29, pm_summer_deg=67.713, crossover_summer_mhz=13.231
+stability ss_bcs temp=27: crossover_ap=1.0558e+07, lag_ap=-102.82, pm_allpass_deg=77.182, crossover_allpass_mhz=10.558, crossover_buf=1.2097e+07, lag_buf=-104.03, pm_buffer_deg=75.965, crossover_buffer_mhz=12.097, crossover_sum=1.0722e+07, lag_sum=-113.99, pm_summer_deg=66.012, crossover_summer_mhz=10.722
+stability ss_bcs temp=85: crossover_ap=9.0144e+06, lag_ap=-105.65, pm_allpass_deg=74.352, crossover_allpass_mhz=9.0144, crossover_buf=1.0266e+07, lag_buf=-107.04, pm_buffer_deg=72.957, crossover_buffer_mhz=10.266, crossover_sum=9.0896e+06, lag_sum=-115.38, pm_summer_deg=64.621, crossover_summer_mhz=9.0896
 opamp ss_hot temp=-40: supply_ua=61.128, bias_v=0.52535, tail_margin_mv=93.262, a0_db=64.739, ugf_hz=3.4647e+07, f_third_hz=1.1844e+07, phase_third_deg=-100.16, gbw_mhz=34.647, pm_third_deg=79.84, f_half_hz=1.9388e+07, phase_half_deg=-85.272, pm_half_deg=94.728
 opamp ss_hot temp=27: supply_ua=61.303, bias_v=0.54041, tail_margin_mv=104.66, a0_db=62.624, ugf_hz=2.5274e+07, f_third_hz=9.3152e+06, phase_third_deg=-103.3, gbw_mhz=25.274, pm_third_deg=76.703, f_half_hz=1.4752e+07, phase_half_deg=-90.87, pm_half_deg=89.13
 opamp ss_hot temp=85: supply_ua=61.482, bias_v=0.5627, tail_margin_mv=124.75, a0_db=60.554, ugf_hz=2.0409e+07, f_third_hz=7.8115e+06, phase_third_deg=-105.64, gbw_mhz=20.409, pm_third_deg=74.363, f_half_hz=1.2208e+07, phase_half_deg=-94.773, pm_half_deg=85.227
@@ -75,18 +75,24 @@ opamp ff_low: supply_ua=62.161, bias_v=0.66263, tail_margin_mv=223.72, a0_db=59.
 opamp ff_cold: supply_ua=63.175, bias_v=0.86044, tail_margin_mv=426.16, a0_db=64.55, ugf_hz=3.6906e+07, f_third_hz=1.4462e+07, phase_third_deg=-109.22, gbw_mhz=36.906, pm_third_deg=70.776, f_half_hz=2.3316e+07, phase_half_deg=-95.178, pm_half_deg=84.822
 opamp ff_wcs: supply_ua=62.161, bias_v=0.66263, tail_margin_mv=223.72, a0_db=59.679, ugf_hz=2.0945e+07, f_third_hz=7.9889e+06, phase_third_deg=-105.45, gbw_mhz=20.945, pm_third_deg=74.55, f_half_hz=1.2502e+07, phase_half_deg=-94.524, pm_half_deg=85.476
 opamp ss_bcs: supply_ua=61.128, bias_v=0.52535, tail_margin_mv=93.262, a0_db=64.739, ugf_hz=3.4958e+07, f_third_hz=1.3811e+07, phase_third_deg=-109.5, gbw_mhz=34.958, pm_third_deg=70.498, f_half_hz=2.2165e+07, phase_half_deg=-95.758, pm_half_deg=84.242
-off ss_hot: idd_on=-0.00017582, idd_early=-1.1396e-08, idd_late=-1.1397e-08, ibias_high=1.08, ibias_low=0.54958, out_late=0.33855, idd_on_ua=175.82, ibias_high_v=1.08, idd_off_na=11.397, out_off_v=0.33855
-off ss_high: idd_on=-0.00018985, idd_early=-6.7415e-10, idd_late=-6.7112e-10, ibias_high=1.32, ibias_low=0.50603, out_late=0.33079, idd_on_ua=189.85, ibias_high_v=1.32, idd_off_na=0.67112, out_off_v=0.33079
-off ff_low: idd_on=-0.0001847, idd_early=-1.0803e-07, idd_late=-1.0803e-07, ibias_high=1.0797, ibias_low=0.46397, out_late=0.33441, idd_on_ua=184.7, ibias_high_v=1.0797, idd_off_na=108.03, out_off_v=0.33441
-off ff_cold: idd_on=-0.00019949, idd_early=-7.7369e-09, idd_late=-7.7332e-09, ibias_high=1.3201, ibias_low=0.44145, out_late=0.34023, idd_on_ua=199.49, ibias_high_v=1.3201, idd_off_na=7.7332, out_off_v=0.34023
-off ff_wcs: idd_on=-0.0001847, idd_early=-1.0804e-07, idd_late=-1.0804e-07, ibias_high=1.0797, ibias_low=0.46397, out_late=0.33357, idd_on_ua=184.7, ibias_high_v=1.0797, idd_off_na=108.04, out_off_v=0.33357
-off ss_bcs: idd_on=-0.00017505, idd_early=-3.0242e-10, idd_late=-2.9816e-10, ibias_high=1.08, ibias_low=0.62219, out_late=0.33903, idd_on_ua=175.05, ibias_high_v=1.08, idd_off_na=0.29816, out_off_v=0.33903
-side_switch ss_hot: ron_ohm=43.335, roff_mohm=41384
-side_switch ss_high: ron_ohm=13.267, roff_mohm=5.0978e+07
-side_switch ff_low: ron_ohm=23.377, roff_mohm=501.08
-side_switch ff_cold: ron_ohm=9.9856, roff_mohm=3.5754e+05
-side_switch ff_wcs: ron_ohm=23.377, roff_mohm=501.08
-side_switch ss_bcs: ron_ohm=61.947, roff_mohm=9.1085e+07
+off ss_hot: idd_on=-0.00017582, idd_early=-1.172e-08, idd_late=-1.1712e-08, ibias_high=1.0801, ibias_low=0.5475, out_late=0.33809, idd_on_ua=175.82, ibias_high_v=1.0801, idd_off_na=11.712, out_off_v=0.33809
+off ss_high: idd_on=-0.00018985, idd_early=-9.232e-10, idd_late=-9.2017e-10, ibias_high=1.3201, ibias_low=0.47535, out_late=0.32967, idd_on_ua=189.85, ibias_high_v=1.3201, idd_off_na=0.92017, out_off_v=0.32967
+off ff_low: idd_on=-0.00018473, idd_early=-1.1775e-07, idd_late=-1.1769e-07, ibias_high=1.0798, ibias_low=0.44521, out_late=0.33441, idd_on_ua=184.73, ibias_high_v=1.0798, idd_off_na=117.69, out_off_v=0.33441
+off ff_cold: idd_on=-0.0001995, idd_early=-1.0336e-08, idd_late=-1.0332e-08, ibias_high=1.3201, ibias_low=0.3869, out_late=0.33968, idd_on_ua=199.5, ibias_high_v=1.3201, idd_off_na=10.332, out_off_v=0.33968
+off ff_wcs: idd_on=-0.00018473, idd_early=-1.1781e-07, idd_late=-1.1775e-07, ibias_high=1.0798, ibias_low=0.44521, out_late=0.33357, idd_on_ua=184.73, ibias_high_v=1.0798, idd_off_na=117.75, out_off_v=0.33357
+off ss_bcs: idd_on=-0.00017505, idd_early=-4.0347e-10, idd_late=-3.9929e-10, ibias_high=1.08, ibias_low=0.61636, out_late=0.33823, idd_on_ua=175.05, ibias_high_v=1.08, idd_off_na=0.3993, out_off_v=0.33823
+side_switch ss_hot: ron_ohm=43.332, roff_mohm=41384
+side_switch ss_high: ron_ohm=13.267, roff_mohm=5.5145e+07
+side_switch ff_low: ron_ohm=23.37, roff_mohm=501.04
+side_switch ff_cold: ron_ohm=9.9854, roff_mohm=4.2939e+05
+side_switch ff_wcs: ron_ohm=23.37, roff_mohm=501.04
+side_switch ss_bcs: ron_ohm=61.947, roff_mohm=9.1989e+07
+pins ss_hot: idd_on=-0.00018012, gen_on=4.8507e-06, off_early=-1.1957e-08, off_late=-1.1932e-08, open_early=-1.1787e-08, open_late=-1.1783e-08, ibias_high=1.081, ibias_low=0.31578, en_let_go=6.3044e-05, midrail_on_ua=184.97, midrail_off_na=11.932, en_fall_us=2.0439, en_open_na=11.783
+pins ss_high: idd_on=-0.00020016, gen_on=5.0662e-06, off_early=-9.1666e-10, off_late=-9.1216e-10, open_early=-9.1589e-10, open_late=-9.1476e-10, ibias_high=1.322, ibias_low=0.3907, en_let_go=6.4044e-05, midrail_on_ua=205.22, midrail_off_na=0.91216, en_fall_us=3.0441, en_open_na=0.91476
+pins ff_low: idd_on=-0.00019673, gen_on=4.988e-06, off_early=-1.2105e-07, off_late=-1.2086e-07, open_early=-1.1774e-07, open_late=-1.1772e-07, ibias_high=1.0802, ibias_low=0.26623, en_let_go=6.223e-05, midrail_on_ua=201.72, midrail_off_na=120.86, en_fall_us=1.2299, en_open_na=117.72
+pins ff_cold: idd_on=-0.00022378, gen_on=5.1893e-06, off_early=-1.0295e-08, off_late=-1.0289e-08, open_early=-1.0332e-08, open_late=-1.0331e-08, ibias_high=1.3214, ibias_low=0.1784, en_let_go=6.2829e-05, midrail_on_ua=228.97, midrail_off_na=10.289, en_fall_us=1.8295, en_open_na=10.331
+pins ff_wcs: idd_on=-0.00019673, gen_on=4.988e-06, off_early=-1.2122e-07, off_late=-1.21e-07, open_early=-1.1781e-07, open_late=-1.1778e-07, ibias_high=1.0802, ibias_low=0.26624, en_let_go=6.3045e-05, midrail_on_ua=201.72, midrail_off_na=121, en_fall_us=2.0449, en_open_na=117.78
+pins ss_bcs: idd_on=-0.00017743, gen_on=4.8513e-06, off_early=-4.037e-10, off_late=-3.9767e-10, open_early=-3.9295e-10, open_late=-3.9163e-10, ibias_high=1.0816, ibias_low=0.37028, en_let_go=6.2635e-05, midrail_on_ua=182.29, midrail_off_na=0.39767, en_fall_us=1.635, en_open_na=0.39163
 bank ss_hot: c_code0_pf=1.5876, loss_code0_mrad=0.025211, leak_code0_mrad=0.025058, ron_code0_mrad=0.00016545, c_code13_pf=2.0274, loss_code13_mrad=0.1816, leak_code13_mrad=0.01393, ron_code13_mrad=0.16769, c_code28_pf=2.5349, loss_code28_mrad=0.2946, leak_code28_mrad=0.0058844, ron_code28_mrad=0.28871, c_code31_pf=2.6364, loss_code31_mrad=0.31199, leak_code31_mrad=0.0046478, ron_code31_mrad=0.30733, step_ff=33.834, span_low=0.78305, span_high=1.3004
 bank ss_high: c_code0_pf=1.587, loss_code0_mrad=0.011262, leak_code0_mrad=0.011085, ron_code0_mrad=0.00017159, c_code13_pf=2.0266, loss_code13_mrad=0.10299, leak_code13_mrad=0.0075639, ron_code13_mrad=0.095416, c_code28_pf=2.5338, loss_code28_mrad=0.16924, leak_code28_mrad=0.0050251, ron_code28_mrad=0.1642, c_code31_pf=2.6352, loss_code31_mrad=0.17944, leak_code31_mrad=0.004636, ron_code31_mrad=0.17479, step_ff=33.813, span_low=0.7831, span_high=1.3003
 bank ff_low: c_code0_pf=1.307, loss_code0_mrad=0.051374, leak_code0_mrad=0.051185, ron_code0_mrad=0.00021665, c_code13_pf=1.6677, loss_code13_mrad=0.14475, leak_code13_mrad=0.026388, ron_code13_mrad=0.11839, c_code28_pf=2.0839, loss_code28_mrad=0.21229, leak_code28_mrad=0.0084252, ron_code28_mrad=0.20386, c_code31_pf=2.1672, loss_code31_mrad=0.2227, leak_code31_mrad=0.0056615, ron_code31_mrad=0.21703, step_ff=27.746, span_low=0.78372, span_high=1.2995
@@ -94,19 +100,22 @@ bank ff_cold: c_code0_pf=1.3069, loss_code0_mrad=0.025891, leak_code0_mrad=0.025
 bank ff_wcs: c_code0_pf=1.5863, loss_code0_mrad=0.042557, leak_code0_mrad=0.042406, ron_code0_mrad=0.00016568, c_code13_pf=2.0267, loss_code13_mrad=0.16592, leak_code13_mrad=0.021797, ron_code13_mrad=0.14413, c_code28_pf=2.5348, loss_code28_mrad=0.25499, leak_code28_mrad=0.0069248, ron_code28_mrad=0.24805, c_code31_pf=2.6364, loss_code31_mrad=0.26869, leak_code31_mrad=0.0046376, ron_code31_mrad=0.26404, step_ff=33.874, span_low=0.78272, span_high=1.3009
 bank ss_bcs: c_code0_pf=1.3079, loss_code0_mrad=0.013588, leak_code0_mrad=0.01341, ron_code0_mrad=0.00020071, c_code13_pf=1.6678, loss_code13_mrad=0.12798, leak_code13_mrad=0.0092023, ron_code13_mrad=0.11881, c_code28_pf=2.0831, loss_code28_mrad=0.2108, leak_code28_mrad=0.0061039, ron_code28_mrad=0.20468, c_code31_pf=2.1662, loss_code31_mrad=0.22357, leak_code31_mrad=0.0056373, ron_code31_mrad=0.21792, step_ff=27.687, span_low=0.78419, span_high=1.2988
 row phase_trimmed, met: 90.7511 deg (at least 88.5, at most 91.5) at ff_wcs temp=27; 6 values from 90.212 to 90.751
-row irr_trimmed, met: 46.5943 dB (at least 35) at ss_high temp=27; 6 values from 46.594 to 53.058
-row irr_temperature, met: 40.3873 dB (at least 30) at ss_high temp=-40; 12 values from 40.387 to 51.33
-row ratio_flatness, met: 0.0947967 dB (at most 0.15) at ss_high temp=85; 18 values from 0.069224 to 0.094797
-row pm_allpass, met: 74.3521 deg (at least 60) at ss_bcs temp=85; 18 values from 74.352 to 90.024
-row pm_buffer, met: 72.9569 deg (at least 60) at ss_bcs temp=85; 18 values from 72.957 to 90.018
-row pm_summer, met: 64.5766 deg (at least 60) at ff_cold temp=85; 18 values from 64.577 to 78.798
+row irr_trimmed, met: 46.5974 dB (at least 35) at ss_high temp=27; 6 values from 46.597 to 53.055
+row irr_temperature, met: 40.3901 dB (at least 30) at ss_high temp=-40; 12 values from 40.39 to 51.329
+row ratio_flatness, met: 0.0947931 dB (at most 0.15) at ss_high temp=85; 18 values from 0.069224 to 0.094793
+row pm_allpass, met: 74.3519 deg (at least 60) at ss_bcs temp=85; 18 values from 74.352 to 90.024
+row pm_buffer, met: 72.9573 deg (at least 60) at ss_bcs temp=85; 18 values from 72.957 to 90.018
+row pm_summer, met: 64.5784 deg (at least 60) at ff_cold temp=85; 18 values from 64.578 to 78.8
 row opamp_gbw, met on the schematic: 20.4092 MHz (at least 15) at ss_hot temp=85; 18 values from 20.409 to 36.906
 row tail_saturation, met on the schematic: 93.2619 mV (at least 0) at ss_bcs; 6 values from 93.262 to 426.16
 row phase_fine, missed: 90.7511 deg (at least 89.5, at most 90.5) at ff_wcs temp=27; 6 values from 90.212 to 90.751, 3 outside
-row idd_off, met: 108.036 nA (at most 200) at ff_wcs; 6 values from 0.29816 to 108.04
-row idd_off_typical, missed: 108.036 nA (at most 10) at ff_wcs; 6 values from 0.29816 to 108.04, 3 outside
-row irr_side_high, met: 46.6409 dB (at least 35) at ss_high temp=27; 6 values from 46.641 to 52.963
-row side_switch_ohm, met: 61.9471 ohm (at most 100) at ss_bcs; 6 values from 9.9856 to 61.947
-row side_switch_off, met: 501.082 Mohm (at least 10) at ff_low; 6 values from 501.08 to 9.1085e+07
+row idd_off, met: 117.749 nA (at most 200) at ff_wcs; 6 values from 0.3993 to 117.75
+row idd_off_typical, missed: 117.749 nA (at most 10) at ff_wcs; 6 values from 0.3993 to 117.75, 4 outside
+row irr_side_high, met: 46.6145 dB (at least 35) at ss_high temp=27; 6 values from 46.614 to 52.973
+row side_switch_ohm, met: 61.9471 ohm (at most 100) at ss_bcs; 6 values from 9.9854 to 61.947
+row side_switch_off, met: 501.037 Mohm (at least 10) at ff_low; 6 values from 501.04 to 9.1989e+07
+row pins_midrail_off, met: 121.003 nA (at most 200) at ff_wcs; 6 values from 0.39767 to 121
+row pins_midrail_on, met: 228.973 uA (at most 330) at ff_cold; 6 values from 182.29 to 228.97
+row en_open, met: 117.779 nA (at most 200) at ff_wcs; 6 values from 0.39163 to 117.78
 Not a sign-off. Schematic of opamp, cap_bank; runs in build/crossings/spec
 ```
