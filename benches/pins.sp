@@ -86,6 +86,10 @@ let supply_v = supply[length(supply) - 1]
 
 * EN HIGH, THE OTHER PINS AT VDD/2
 * The supply current counts the bias reference, as the specification's supply row does.
+if gen_on < 1u
+  echo "error: the bias reference was not measured, $&gen_on A into ibias"
+  quit 1
+end
 let midrail_on_ua = 1e6 * (-idd_on + gen_on)
 if midrail_on_ua < 100
   echo "error: the IP was not running with en high, $&midrail_on_ua uA"

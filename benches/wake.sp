@@ -67,13 +67,17 @@ tran 5n 36u 0 5n
 
 * PIN CURRENTS, EN AND TRIM0 DRIVEN HIGH
 let en_pin = 0
-let trim_pin = 0
+let trim_pin = 1
 meas tran en_pin avg i(ven) from=30u to=36u
 meas tran trim_pin avg i(vtrim0) from=30u to=36u
 let en_pin_ua = -1e6 * en_pin
 let trim_pin_na = -1e9 * trim_pin
 if en_pin_ua < 0.1
   echo "error: en draws $&en_pin_ua uA while driven high, so its pull-down is open"
+  quit 1
+end
+if trim_pin > 0.5
+  echo "error: the trim0 pin current was not measured"
   quit 1
 end
 echo "en_pin_ua = $&en_pin_ua"

@@ -83,9 +83,9 @@ def ac_pair(tag: str, analysis: str, ap: str = "xdut.ap_out", buf: str = "xdut.b
 # run in memory: 1.6 GB for the 64 runs at 27 C on the extracted core, without this.
 # Every AC recomputes the operating point, and source stepping reaches it about twice
 # as fast as gmin stepping here, with the same tables to within reltol. noopiter skips
-# the plain Newton attempt that precedes it: from all nodes at zero the control leaf's
-# gates hold every bank bit off for many iterations, that attempt fails anyway, and on
-# the way it can meet a singular matrix at the bank's floating bottom plates.
+# the plain Newton attempt that precedes it. That attempt failed at every operating
+# point anyway, and with the control leaf in place it sometimes met a singular matrix
+# at the bank's bottom plates, which the measurement package refuses.
 SOURCE_STEPPING = "option gminsteps=0 noopiter"
 SEARCH_SETUP = [
     "set wr_vecnames",
@@ -95,10 +95,10 @@ SEARCH_SETUP = [
 ]
 
 
-# Fallbacks in turn where source stepping fails. At ss and -40 C the control leaf's gates
-# carry too little current for source stepping with the default gmin, and ten times
-# that gmin moves the all-pass phase by about 0.004 degree there. gmin stepping ahead
-# of source stepping is the last resort, about 2.7 times slower.
+# Fallbacks in turn where source stepping fails. With the control leaf in place it fails
+# at ss and -40 C with the default gmin and converges with ten times that gmin, which
+# moved the all-pass phase by 0.0035 degree at ss and 27 C. gmin stepping ahead of
+# source stepping is the last resort, about 2.7 times slower.
 FALLBACKS = [SOURCE_STEPPING + " gmin=1e-11", "* gmin stepping, then source stepping"]
 
 

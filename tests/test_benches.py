@@ -243,6 +243,14 @@ def test_top_wires_sit_on_nets_of_the_top_level():
         assert port in top_nets()
 
 
+def test_every_top_wire_carries_one_capacitor():
+    ports = subcircuit_ports(ROOT / "design" / "top_wires.sp", "top_wires")
+    lines = [line.split() for line in (ROOT / "design" / "top_wires.sp").read_text().splitlines()
+             if line.lower().startswith("c")]
+    loaded = sorted(words[1] for words in lines if words[2] == "vss")
+    assert loaded == sorted(ports[:-1])
+
+
 def test_decks_attach_the_top_wires_as_the_command_benches_do():
     line = "xwires " + " ".join(bench.TOP_WIRE_NETS) + " 0 top_wires"
     for deck in ("off", "wake", "noise", "offset", "pins"):
