@@ -112,7 +112,7 @@ ff now picks code 28 and leaves three codes above it, one more than the plan's t
 
 At tt the bank nulls an R1C1 error from -21.0 % (code 31) to +26.4 % (code 0), in mean steps of 1.53 % of R1C1 (datasheet, from the trim bench's code table of the sign-off run on the extracted leaves).
 
-The whole channel (channel bench, extracted leaves, `make corners`) gives 78.8 mV peak of wanted output at tt, an untrimmed output offset of 0.35 mV without mismatch (0.26 mV at ss, 0.49 mV at ff), and 191.8 uA from the supply with en high, of which 5.0 uA is the bias reference into ibias. With side high and the tones exchanged it gives 60.3 dB at tt, 40.7 dB at ss and 44.4 dB at ff. Powered down, out still carries 4.0 mV (tt), 3.2 mV (ss) and 4.7 mV (ff) of the 1 MHz tones through the passive networks (the wake bench's off window, against about 79 mV running). The off bench at ff reads 141.6 nA, of which the control leaf takes about 24 nA (`doc/notes/control-off-budget.md`, and `doc/notes/off-current.md` for the blocks before the control leaf was added). The largest load on out that keeps 60 degrees of phase margin in every loop at every corner and temperature is 2.5 pF, with 100 kohm to vcm (`make load-sweep`, extracted leaves, recorded in `doc/results/load-sweep.csv`). At 2.75 pF the summer keeps 59.8 degrees at ff and 85 C, where the schematic summer had kept 60.8.
+The whole channel (channel bench, extracted leaves, `make corners`) gives 78.8 mV peak of wanted output at tt, an untrimmed output offset of 0.35 mV without mismatch (0.26 mV at ss, 0.49 mV at ff), and 191.8 uA from the supply with en high, of which 5.0 uA is the bias reference into ibias. With side high and the tones exchanged it gives 60.3 dB at tt, 40.7 dB at ss and 44.4 dB at ff. Powered down, out still carries 4.0 mV (tt), 3.2 mV (ss) and 4.7 mV (ff) of the 1 MHz tones through the passive networks (the wake bench's off window, against about 79 mV running). The off bench at ff reads 141.6 nA, of which the control leaf takes about 24 nA by a kit run of its schematic alone (`doc/notes/control-off-budget.md`, and `doc/notes/off-current.md` for the blocks before the control leaf was added). The largest load on out that keeps 60 degrees of phase margin in every loop at every corner and temperature is 2.5 pF, with 100 kohm to vcm (`make load-sweep`, extracted leaves, recorded in `doc/results/load-sweep.csv`). At 2.75 pF the summer keeps 59.8 degrees at ff and 85 C, where the schematic summer had kept 60.8.
 
 The long mismatch runs (`make mismatch` and `make mismatch SEED=11`, tt, 27 C, 200 samples each) were made before the whole block was drawn, on the extracted core with the other blocks from their schematics, and were not run again on the extracted leaves. They ran every sample. At the default draw the gain error is -0.48 to +0.47 % at mean and 3 sigma, the image rejection at least 46.8 dB and the trimmed phase 89.53 to 90.43 degrees. At seed 11 they are -0.58 to +0.55 %, 47.7 dB and 89.52 to 90.42 degrees. They are recorded in `doc/results/mismatch.md` and `doc/results/mismatch-seed-11.md`.
 
