@@ -21,6 +21,6 @@ cw_bit1 bit1 vss 4f
 cw_bit2 bit2 vss 5f
 cw_bit3 bit3 vss 5f
 cw_bit4 bit4 vss 5f
-cw_vcm vcm vss 21f
+cw_vcm vcm vss 21f  ; from its pin to the leaves, behind 100 ohm of source in every bench
 cw_out out vss 0.5f  ; the join of amp and out and the pin wire, a few um
 .ends top_wires

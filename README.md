@@ -48,7 +48,7 @@ With side high, four NMOS switches (100 um each) cross the routes, so in_i drive
 
 The datasheet, [`doc/datasheet.md`](doc/datasheet.md), collects these figures as minimum, typical and maximum with their sources, together with noise, offset over mismatch, the trim range, the largest load and the main curves.
 
-The figures below come from `signoff run signoff/rakwa.toml` (rows over samples, run on this change's sources before the closing CI run) and from `make corners` (the same benches at each corner with no mismatch, `doc/results/corners.txt`), with the kit's corner models: tt (1.2 V, 27 C), ss (1.08 V, -40 C, res and cap wcs) and ff (1.32 V, 85 C, res and cap bcs). Rows that name a temperature are run at it on every corner. That sign-off run, `make corners`, `make crossings` and the datasheet were made while design/top_wires.sp lacked vcm's 21 fF of top wire, which sits behind vcm's 100 ohm source (`doc/notes/top-wires-vcm.md`); the closing CI run has it. Where a row spans corners, the worst figure is given with its place. In the netlist column, "extracted leaves" means every drawn leaf (core, feedback networks, summer, bias tree, side select, control leaf) from its own extracted layout (Magic, capacitance only), with the top level from its schematic and its wires from `design/top_wires.sp`, "extracted whole block" the block extracted as one cell, and "op-amp schematic" the op-amp alone from its schematic.
+The figures below come from `signoff run signoff/rakwa.toml` (rows over samples, run on this change's sources before the closing CI run) and from `make corners` (the same benches at each corner with no mismatch, `doc/results/corners.txt`), with the kit's corner models: tt (1.2 V, 27 C), ss (1.08 V, -40 C, res and cap wcs) and ff (1.32 V, 85 C, res and cap bcs). Rows that name a temperature are run at it on every corner. That sign-off run, `make corners`, `make crossings` and the datasheet were made while design/top_wires.sp lacked vcm's 21 fF of top wire, which sits behind vcm's 100 ohm source (`doc/notes/top-wires-vcm.md`). The clean-clone CI run on 9d1e128, which has it, printed the same worst figure for every row of the three sign-off tables below, at the digits given here, for the core, the whole block and the specification; only the model row's worst place moved from ss to tt, with its three corners within 0.00003 degree (0.0243 deg). Where a row spans corners, the worst figure is given with its place. In the netlist column, "extracted leaves" means every drawn leaf (core, feedback networks, summer, bias tree, side select, control leaf) from its own extracted layout (Magic, capacitance only), with the top level from its schematic and its wires from `design/top_wires.sp`, "extracted whole block" the block extracted as one cell, and "op-amp schematic" the op-amp alone from its schematic.
 
 | Row | Limit | Figure | Where | Netlist |
 |---|---|---|---|---|

@@ -4,4 +4,4 @@ When design/top_wires.sp was sized again for the control leaf's nets, the line f
 
 - Cause: the file was written out again by hand with the new nets, and the test that checks the top wires compares only the ports with the top's nets, not that each port carries a capacitor.
 - Fix: the line is back, and a test now holds every port of top_wires other than vss to one capacitor.
-- vcm is driven from its source through 100 ohm in every bench, so 21 fF there sits at a pole near 76 GHz. The clean-clone CI run of the fixed change gives the rows; the records named above were not made again.
+- vcm is driven from its source through 100 ohm in every bench, so 21 fF there sits at a pole near 76 GHz. The clean-clone CI run on 9d1e128, with the line back, printed the same row figures as the sign-off run without it, at the digits the README gives; the records named above were not made again.
