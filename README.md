@@ -145,7 +145,7 @@ It runs pytest, draws the block, compiles the model, and then runs `signoff run`
 
 Other targets are `make layout` (the GDS of the whole block and of each leaf, and the LEF abstract, in `build/layout/`, never committed), `make pex` (the extracted core and whole block), `make layout-png` (`doc/layout.png` and `doc/layout-core.png`), `make corners` (`doc/results/corners.txt`), `make crossings` (`doc/results/crossings.md`), `make mismatch` (200 samples, recorded in `doc/results/mismatch.md` with any failures, or with `SEED=11` another draw in `doc/results/mismatch-seed-11.md`), `make load-sweep` (the stability bench over the load capacitance, `doc/results/load-sweep.csv`), `make trim CORNER=ss` (the code table at 27 C), `make model-osdi` (`build/model/rakwa.osdi`), `make model` (the model bench at every corner and the long model records in `doc/results/model.md`) and `make datasheet` (`doc/datasheet.md`, after `make test`, `make model` and `make load-sweep`).
 
-`.ci/run` on a clean clone of 9d1e128 (the control leaf with its review fixes and the fault patches made again), with an empty HOME, CI=true and a read-only copy of shared/ beside it, ran in 23 min 24 s wall on 8 cores and exited 0, with pytest at 398 passed. The three configurations ran side by side, each allowed eight times as many runs as there are cores. The specification's rows on the extracted leaves took 16.5 min for their benches and 5.9 min for the planted faults; the whole block's configuration took 9.7 min for its rows, 4.5 min for DRC and 2.8 min for its fault beside them. The memory monitor of this run stopped early, so its peak memory was not measured; the run of 153ede1 peaked at 5.9 GB in use.
+`.ci/run` on a clean clone of 1aa14c6 (the control leaf with its review fixes, the fault patches made again and every control device's reason beside it), with an empty HOME, CI=true and a read-only copy of shared/ beside it, ran in 22 min 46 s wall on 8 cores and exited 0, with pytest at 398 passed. The three configurations ran side by side, each allowed eight times as many runs as there are cores, and the machine's memory in use peaked at 5.6 GB (free, every 10 s). The specification's rows on the extracted leaves took 15.8 min for their benches and 6.3 min for the planted faults; the whole block's configuration took 8.7 min for its rows, 2.3 min for DRC and 2.9 min for its fault beside them. Its figures are those of the run on 9d1e128 named above.
 
 ## Layout of the project
 
