@@ -80,7 +80,7 @@ PINS = {
     "trim3": ("input", "static logic", "C1 bank bit 3"),
     "trim4": ("input", "static logic", "C1 bank bit 4 (MSB)"),
     "en": ("input", "CMOS logic", "high runs the IP, low powers it down"),
-    "side": ("input", "CMOS logic", "low keeps the tone above the LO (the signal convention), high the tone below"),
+    "side": ("input", "CMOS logic", "low keeps the tone whose in_q leads in_i by 90 degrees (in_i = A cos wt, in_q = -A sin wt, the tone above the LO when LO_I = cos w_LO t and LO_Q = sin w_LO t), high keeps the tone whose in_q lags in_i by 90 degrees"),
     "out": ("output", "analog", "IF output with the image removed"),
     "vdd": ("supply", "power", "supply"),
     "vss": ("supply", "ground", "ground"),

@@ -28,8 +28,8 @@ Rakwa is drawn whole as one hard block, 219.5 by 257.85 um (56,598 um2). Every l
 
 | en | side | Mode |
 |---|---|---|
-| high | low | running, the tone above the LO kept (the signal convention) |
-| high | high | running, the tone below the LO kept |
+| high | low | running, the tone whose in_q leads in_i by 90 degrees kept (in_i = A cos wt, in_q = -A sin wt, the tone above the LO when LO_I = cos w_LO t and LO_Q = sin w_LO t) |
+| high | high | running, the tone whose in_q lags in_i by 90 degrees kept |
 | low | either | powered down |
 
 With en low the bias tree opens its ibias input with a series NMOS and pulls its mirror gate line to vss, and each op-amp's bias line is pulled to vdd by its own PMOS, which turns off the tail, the output load and the diode together. Every op-amp output is then high impedance and rests near the inputs' common mode through the networks. The two op-amps of the core carry identical switches, so they still match. The bias generator of the receiver may stay on, since its PMOS mirror output stops at its own rail on the opened pin. Every bench models it that way, as a kit PMOS mirror output on its own supply source fed with 5 uA through an NMOS mirror, so the off current is the IP's vdd source alone. The pin takes 5.02 uA at tt, 4.87 uA at ss and 5.13 uA at ff from it (one operating point of the generator alone into 0.49 V). The trim code stays on its pins, so waking needs no new trim.

@@ -28,7 +28,7 @@ en, side, trim[4:0] ──▶ control leaf ──▶ rail levels to the bias tre
 | `trim3` | input | static logic | 0 or vdd, held | C1 bank bit 3 |
 | `trim4` | input | static logic | 0 or vdd, held | C1 bank bit 4 (MSB) |
 | `en` | input | CMOS logic | 0 or vdd | high runs the IP, low powers it down |
-| `side` | input | CMOS logic | 0 or vdd | low keeps the tone above the LO (the signal convention), high the tone below |
+| `side` | input | CMOS logic | 0 or vdd | low keeps the tone whose in_q leads in_i by 90 degrees (in_i = A cos wt, in_q = -A sin wt, the tone above the LO when LO_I = cos w_LO t and LO_Q = sin w_LO t), high keeps the tone whose in_q lags in_i by 90 degrees |
 | `out` | output | analog | vcm plus the offset, into 2 pF and 100 kohm to vcm | IF output with the image removed |
 | `vdd` | supply | power | 1.08 to 1.32 V | supply |
 | `vss` | supply | ground | 0 V | ground |
